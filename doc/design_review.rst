@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and on the kit's model cards, and ran no simulation. A second reading of the plan added cases C1 to C6. The table keeps each failing case, its severity, the fix and the run that covers it now. Where nothing covers a case yet, the table says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fixed trim codes of 96 and 1023 put 4 Hz at code 24 at ff_0c_3v6, so the line fit extrapolates and multiplies count quantisation, comparator delay and Gm curvature (up to 22 %).
+     - serious
+     - The second code is chosen per part from the count at 1023, and 1/(code COUNT) is fitted against code.
+     - ``trim`` row at every corner (``benches/trim.py``, one transient with both counts, then .ac at the three codes).
+   * - R2
+     - The offset budget was closed at the typical corner only. At the 4 Hz code of ff_0c_3v6 the cell's VDS is 9.3 mV and the same TIA error gives 73 to 86 mV.
+     - serious
+     - TIA VDS error under 0.22 mV sigma and division mismatch under 0.7 % sigma.
+     - ``offset_4hz`` and ``offset_40hz`` at the typical corner, 30 samples. The ff_0c_3v6 4 Hz code is run outside CI with the crossings (not run yet).
+   * - R3
+     - With the Wilson current a fixed copy of IREF, g0/beta scales as beta^-1/2 and the range falls to 362 to 377 mV at the cold corners.
+     - serious
+     - V0 - Vtn held over corners, or g0/beta sized at ff_0c_3v6.
+     - ``dmr`` at every corner, codes 16 to 1023.
+   * - R4
+     - At code 16 the tail is 2 (I21 - I22), a 2 % difference of two currents near 50 nA, so a 0.5 % path error uses the whole DMR spread.
+     - serious
+     - Cascoded subtraction at equal drain voltages, replicas sized for a 0.2 % path error.
+     - ``dmr`` prints I0 at code 16 against 2 beta (V0 - Vtn) VDS. Mismatch at code 16 is C4.
+   * - R5
+     - A GQ cell at 17/12 of the tuning current broke headroom, supply and Q, and had no stability run.
+     - moderate
+     - Every cell takes the same ITUNE, and Q comes from the OUTQ tap at 5/12 of OUT.
+     - ``ac`` prints Q at every corner, ``supply`` row.
+   * - R6
+     - VIN reaches VCM - 0.4 V, below the common-mode floor of 1.75 V at ss_0c_3v0.
+     - moderate
+     - Floor of 1.65 V or lower at ss_0c_3v0, code 1023.
+     - ``cmr`` at every corner (stretch row at 1.4 V). 400 mV at f0/2 at ss_0c_3v0 outside CI is not run yet.
+   * - R7
+     - With VIN not above VCM by more than the comparator's offset, the comparator has already tripped when HOLD ends, and the count wraps.
+     - moderate
+     - The logic samples the synchronised comparator at the end of each HOLD and sets ERR with COUNT = 0.
+     - ``tests/test_rtl.py`` in Icarus (ERR case with the comparator tripped at the end of HOLD). The logic bench with VIN = VCM and VCM - 0.1 V is not built yet.
+   * - R8
+     - Output branches at 5 nA in weak inversion give 149 uV of shot noise, and the total came to 327 uV.
+     - moderate
+     - Output devices in strong inversion, flicker under 110 uV a cell, buffer under 40 uV.
+     - ``noise`` row, with the largest device contributions printed.
+   * - R9
+     - The scaling table used 20 pF at every corner. At ss_70c_3v0 C is 22 pF and f0 at code 1023 fell to 39.8 Hz.
+     - moderate
+     - Full scale sized for 44 Hz at ss_70c_3v0.
+     - ``f0_top`` at ss_70c_3v0.
+   * - C1
+     - HOLD had no length. After a step from code 1023 to the 4 Hz code the tuning mirrors are still settling when ramp 1 starts, so the second count can be half its value with ERR low.
+     - serious
+     - HOLD_CYCLES is set from a simulated 1023 to 4 Hz code step. The trim bench writes the second code inside the transient of the second count, 100 us before START, so only the product's own HOLD covers the settling.
+     - ``trim`` row, not met yet. HOLD_CYCLES is still the first estimate of 500 (5 ms), listed as ``hold_length`` in ``signoff/pending``.
+   * - C2
+     - A registered HOLD stays high when CLK never runs, so the filter output stays clamped to VCM in the product.
+     - serious
+     - HOLD, TM, PH and CEN are gated combinationally with TEST.
+     - ``tests/test_rtl.py`` in Icarus (filter mode after reset with no CLK, TEST falling mid-ramp with CLK stopped). The logic bench is not built yet.
+   * - C3
+     - The startup row compared VDS with its own final value, so a tail generator stuck at zero current passed.
+     - serious
+     - VDS and I0 of every cell must come within 5 % of a live operating point found apart from the ramp.
+     - ``startup`` row (``benches/startup.sp`` takes its reference from an operating point at full supply, prints ``live`` and reports 1 s when any tail or VDS is dead). Not met yet.
+   * - C4
+     - A 1.5 mV threshold mismatch between M21 and M22 halves the tail at code 16 and the range with it, and no run has mismatch on the range.
+     - serious
+     - The 0.2 % path error is a 3-sigma limit with mismatch. A fixed-seed mismatch run of the dmr bench at code 16 and at the 4 Hz code.
+     - Not covered yet: listed in ``signoff/pending``.
+   * - C5
+     - out_buf is a feedback amplifier whose phase margin no row sees.
+     - moderate
+     - A bench and a binding row for its loop phase margin, 45 degrees at every corner, with the 10 pF load and G1's input.
+     - ``buffer_pm`` row of ``signoff/anntune.toml`` (``benches/buffer.sp``, G1's input as an estimated 0.5 pF). Met at every corner.
+   * - C6
+     - An ideal DAC in the model makes count_monotonic unable to fail.
+     - moderate
+     - The model takes each binary bit and thermometer unit from a DC run of the transistor tune_dac at the same corner.
+     - The model is not built yet. ``benches/dac.sp`` prints the bit currents and the carry steps that it will read.
