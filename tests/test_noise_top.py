@@ -49,3 +49,11 @@ def test_missing_file_fails(tmp_path):
                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
                          capture_output=True, text=True)
     assert run.returncode != 0
+
+
+def test_names_with_spaces_are_read(tmp_path):
+    path = tmp_path / "noise_parts.txt"
+    path.write_text(SAMPLE + "inoise_total_n.xdut.xg1.xr1_1.nr1_body 1/f noise = 2.97e-05\n"
+                    + "onoise_n.xdut.xg1.xr1_1.nr1_body 1/f noise = 3.0e-04\n")
+    ranked = noise_top.largest(noise_top.read_parts(path), 1)
+    assert ranked[0] == ("n.xdut.xg1.xr1_1.nr1_body 1/f noise", pytest.approx(3.0e-4))

@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")   # some ngspice names hold spaces ("... 1/f noise")
 
 
 def read_parts(path):

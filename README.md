@@ -33,11 +33,11 @@ All figures below come from the schematic, from one run of `signoff run signoff/
 | stability (VDS loop, gm_cell) | 45 deg min | 56.2 | 58.1 | 57.1 | 43.3 | not met at ff_0c_3v6 |
 | dmr (gm_cell) | 400 mV min | 271 | 315 | 368 | 316 | not met |
 | dmr_spread (gm_cell) | 25 % max | 40.2 | 30.3 | 31.4 | 59.4 | not met |
-| cmr (gm_cell, stretch) | 1.4 V max | 1.085 | | | 1.208 | stretch, gates nothing |
+| cmr (gm_cell, stretch) | 1.4 V max | 1.085 | 1.260 | no value | 1.208 | stretch, gates nothing |
 | buffer_pm (out_buf, project) | 45 deg min | 85.7 | 85.7 | 85.9 | 85.5 | met |
 | comparator_delay (project) | 2 us max | 0.89 | 0.83 | 0.95 | 0.84 | met |
-| dac_monotonic (tune_dac, project) | 0 steps | 0 | | 0 | | met where run |
-| f0_top, f0_bottom, trim, function_tt, function, thd, noise, offset, supply, startup | | | | | | whole filter has no live operating point yet |
+| dac_monotonic (tune_dac, project) | 0 steps | 0 | 0 | 0 | 0 | met |
+| f0_top, f0_bottom, trim, function_tt, function, thd, noise, offset_4hz, offset_40hz, supply, startup | | | | | | not met: the whole filter has no live operating point yet, and the benches print no figure from a dead one |
 | model, logic and flow rows | | | | | | not built yet |
 
 Other figures at tt from the block benches (`signoff sim signoff/anntune.toml BENCH --corner tt`): gm_cell Gm at code 1023 is 13.2 nS (target 11.7 nS) and 0.27 nS at code 16, OUTQ/OUT is 0.417 (dmr bench). tune_dac's LSB is 112 pA with 1.7 pA of leakage at code 0, and tune_dac with bias_gen draws 0.47 uA (dac bench). out_buf draws 0.50 uA with 0.1 mV of offset (buffer bench). The test-mode logic, comparator and shifters count 684 against 683.6 expected on a bench ramp at code 512 (ctrl_demo bench, which is not part of the sign-off run).
@@ -58,4 +58,4 @@ Pass the tests (measurement scripts and the RTL):
 
     make test
 
-`make bench BENCH=dmr CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`. CI_TIME
+`make bench BENCH=dmr CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`. The sign-off run took 30 minutes on 8 cores (about 200 CPU-minutes, most of it the 30 offset samples, dmr and cmr), so on 2 cores it should take about 100 minutes. That figure for 2 cores is an estimate and was not run.
