@@ -43,6 +43,6 @@ Whole filter
 - **Operating point of the digital co-simulation.** In a deck that runs .ac before a transient, the .ac operating point sees every d_cosim output at 0 (code 0) and the second analysis fails with "This VVP simulation has already run and can not be reused". The function and trim benches therefore run the count and the .ac as separate decks from one command, and the .ac decks drive the DAC selects from the code directly.
 - **Reference pin compliance.** With the filter dead, 100 nA into the 1 G bench resistor drove IREF to tens of volts and stopped the transient on "timestep too small" at node iref. The bench source now has a clamp diode to its own supply.
 - **False passes from a dead filter.** In the first whole sign-off run the dead operating point still printed figures, and some met their limits (f0_bottom at three corners, and a supply current of -0 from a transient that had stopped at 4.3 ms). Every whole-filter bench now runs an operating point first and prints its figures only when all three tails carry current and VOUT follows VIN, and the supply bench also requires the transient to reach its end.
-- **Comparisons in ngspice control lines.** ``>`` and ``<`` in ``let`` and ``if`` lines are taken as output redirection ("ambiguous output redirect"), so the benches use ``gt``, ``lt`` and ``le``.
+- **Comparisons in ngspice control lines.** ``>`` and ``<`` in a ``let`` line are taken as output redirection ("ambiguous output redirect"), so the whole-filter benches write every comparison as ``gt``, ``lt`` or ``le``. The block benches compare with ``<`` and ``>`` only in ``if`` and ``while`` lines, where they ran without that error.
 - **Noise part names with spaces.** ngspice names some resistor noise parts with spaces ("... 1/f noise"), which the noise ranking script first rejected as unparsed lines. It now reads names up to the last ``=``.
 - **Power-up transient of the whole filter (open).** A scratch run with VDD ramped from 0 to 3.3 V in 100 us stopped at 58 us on "timestep too small" at node iref, the input of bias_gen, before any cell came alive. This is the next thing to look at, together with a start-up path for the cells.

@@ -58,4 +58,4 @@ Pass the tests (measurement scripts and the RTL):
 
     make test
 
-`make bench BENCH=dmr CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`. The sign-off run took 30 minutes on 8 cores (about 200 CPU-minutes, most of it the 30 offset samples, dmr and cmr), so on 2 cores it should take about 100 minutes. That figure for 2 cores is an estimate and was not run.
+`make bench BENCH=dmr CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`. The sign-off run took 30 minutes on 8 cores in the work tree, and the whole of `.ci/run` took 32 minutes on 8 cores in a fresh clone (about 200 CPU-minutes, most of it the 30 offset samples, dmr and cmr), so on 2 cores it should take about 100 minutes. That figure for 2 cores is an estimate and was not run.
