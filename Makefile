@@ -3,11 +3,21 @@
 CONFIG      := signoff/anntune.toml
 COSIM       := build/cosim/anntune_ctrl_cosim.vvp
 
-.PHONY: all build test function signoff bench clean
+.PHONY: all setup build test function signoff bench powerup hold overload trim clean
 
 all: build
 
-build: $(COSIM)
+# Python packages that the benches and tests import, installed once per machine
+SETUP := build/setup.stamp
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	mkdir -p $(@D)
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: $(SETUP) $(COSIM)
 
 build/cosim/anntune_ctrl_cosim.vvp: rtl/anntune_ctrl.sv benches/cosim/anntune_ctrl_cosim.sv
 	mkdir -p $(@D)
@@ -28,6 +38,23 @@ bench: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# the two-code trim as the tester runs it, about an hour a corner, outside CI
+TRIM_CORNER ?= tt
+trim: build
+	signoff sim benches/long/long.toml trim --corner $(TRIM_CORNER) --out build/long/trim_$(TRIM_CORNER)
+
+# settling after a code step from 1023 to the 4 Hz code, which sets HOLD_CYCLES
+hold: build
+	signoff sim benches/long/long.toml hold --corner tt --out build/long/hold
+
+# gm_cell input sweeps to both rails and a wake-up from the collapsed state, outside CI
+overload: build
+	signoff sim benches/long/long.toml overload --corner tt --out build/long/overload
+
+# power-up of the whole filter to 20 ms at tt, outside CI
+powerup: build
+	signoff sim benches/long/long.toml powerup --corner tt --out build/long/powerup
 
 clean:
 	rm -rf build

@@ -9,13 +9,19 @@ Rref vdd iref 1G
 Cref vdd iref 1p
 
 * BLOCKS
-Xbias vdd vss iref vbn ib1 ib2 ibq ibc ibo bias_gen
+Xbias vdd vss iref vbn sense1 ib1 ib2 ibq ibc ibo ready readyb bias_gen
 Xdac vdd vss vbn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 itune1 itune2 ituneq tune_dac
 
 * DAC OUTPUTS HELD AT 2.0 V
 Vtune1 itune1 0 2.0
 Vtune2 itune2 0 2.0
 Vtuneq ituneq 0 2.0
+
+* READY SENSE PIN
+* bias_gen's ITUNE1 pin is held at 2.0 V, so READY stays high and its
+* detector draws only its threshold current. A diode fed by a copy of ITUNE1
+* sent many sweep points to gmin stepping and tripled the run time.
+Vsense1 sense1 0 2.0
 
 * BIAS LOADS
 * IB1 is held by a source for the compliance sweep. The others see a pMOS

@@ -6,40 +6,47 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ac  # noqa: E402
 import spice_run  # noqa: E402
+import startup  # noqa: E402
 
 CODE = 512
 F_CLK = 100e3
-STOP_MS = 36           # two HOLDs of 5 ms and two ramps of 7.3 ms at the slowest corner, with margin
-MAX_STEP = "10u"
+START_US = 3000        # after READY and the VDS loops, which settle 1.6 ms after VDD at code 1023
+STOP_MS = 29           # START, two HOLDs of 5 ms and two ramps of 7.3 ms at the slowest corner, with margin
+MAX_STEP = "2u"         # well under the clock period, so the Icarus shim never sees time go back
 
 COUNT_DECK = """anntune test-mode count at code {code}
 .include {header}
 .include {netlist}
 .include {root}/cells/anntune.sp
-.include {root}/benches/lib/board.inc
 .include {root}/benches/lib/logic_pins.inc
 .model anntune_ctrl_vvp d_cosim simulation="ivlng" sim_args=["{root}/build/cosim/anntune_ctrl_cosim.vvp"]
 .option {options}
-
-VDD vdd 0 {{vdd}}
+.option klu
+* The run starts at power-up from 0 V, because the logic's outputs read as code 0 at the operating
+* point. The ramp passes through weak inversion everywhere, where the default truncation tolerance
+* takes steps that Newton cannot follow.
+.option trtol=1
 
 * TESTER
 * VIN is held 300 mV above VCM, as the tester does in test mode.
-VIN vin_source 0 2.4
-RIN vin_source vin 10k
-Vrst rst_source 0 PWL(0 0 5u 0 5.1u {{vddd}})
+{supplies}
+Vrst rst_source 0 PWL(0 0 150u 0 150.1u {{vddd}})
 Rrst rst_source rst_n 1k
-Vtest test_source 0 PWL(0 0 20u 0 20.1u {{vddd}})
+Vtest test_source 0 PWL(0 0 200u 0 200.1u {{vddd}})
 Rtest test_source test 1k
 Vstart start_source 0 PWL(0 0 {start}u 0 {start_edge}u {{vddd}} {start_end}u {{vddd}} {start_fall}u 0)
 Rstart start_source start 1k
 {code_pins}
 
+XDUT vdd vddd 0 vin vcm vout iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ b0 b1 b2 b3 b4 b5 tm ph hold cen cmpo ready anntune
+
 .control
 set num_threads=1
-save v(xdut.y) v(hold)
-tran {step} {stop}m 0 {step}
+save v(xdut.y) v(hold) v(ready)
+tran {step} {stop}m 0 {step} uic
 {read_status}
 .endc
 .end
@@ -64,38 +71,6 @@ echo "err = $&err_flag"
 echo "ovf = $&ovf_flag"
 """
 
-AC_DECK = """anntune corner at code {code}
-.include {header}
-.include {netlist}
-.include {root}/cells/anntune.sp
-.include {root}/benches/lib/board.inc
-.include {root}/benches/lib/filter_mode.inc
-.include {root}/benches/lib/code.inc
-.param code={code}
-.option {options}
-
-VDD vdd 0 {{vdd}}
-VIN vin_source 0 dc 2.1 ac 1
-RIN vin_source vin 10k
-
-.control
-set num_threads=1
-save v(vout)
-{runs}
-.endc
-.end
-"""
-
-AC_RUN = """alterparam code={code}
-reset
-ac dec 100 0.3 1k
-meas ac gain_{index} find vdb(vout) at=0.3
-let level_{index} = gain_{index} - 3
-meas ac corner_{index} when vdb(vout)=level_{index} fall=1
-echo "corner_{index} = $&corner_{index}"
-"""
-
-
 def code_pins(code, new_code=None, change_us=0):
     """CODE[9:0] at VDDD levels through the tester's pin resistance, optionally rewritten at change_us."""
     lines = []
@@ -111,9 +86,10 @@ def code_pins(code, new_code=None, change_us=0):
     return "\n".join(lines)
 
 
-def measure_count(folder, fields, name, code, stop_ms, new_code=None, change_us=0.0, start_us=100.0):
+def measure_count(folder, fields, name, code, stop_ms, new_code=None, change_us=0.0, start_us=START_US):
     """Run one START in test mode and return COUNT; an unfinished count, ERR or OVF fails."""
     deck = COUNT_DECK.format(code=code, code_pins=code_pins(code, new_code, change_us), step=MAX_STEP,
+                             supplies=startup.supplies(vin="2.4"),
                              stop=stop_ms, read_status=READ_STATUS, start=start_us,
                              start_edge=start_us + 0.1, start_end=start_us + 50, start_fall=start_us + 50.1,
                              **fields)
@@ -125,11 +101,16 @@ def measure_count(folder, fields, name, code, stop_ms, new_code=None, change_us=
 
 
 def ac_corners(folder, fields, name, codes):
-    """-3 dB corner of VOUT/VIN at each code, from .ac."""
-    runs = "".join(AC_RUN.format(code=code, index=index) for index, code in enumerate(codes))
-    log = spice_run.run(folder, name, AC_DECK.format(code=codes[0], runs=runs, **fields))
-    found = spice_run.read_figures(log, [f"corner_{index}" for index in range(len(codes))])
-    return [found[f"corner_{index}"] for index in range(len(codes))]
+    """-3 dB corner of VOUT/VIN at each code, from .ac at a solved operating point.
+
+    Every code other than the top one starts from the nodes of a DC path from code 1023.
+    """
+    corners = []
+    for code in codes:
+        seeds = "" if code == ac.TOP else ac.path_nodesets(folder, fields, ac.TOP, code) + "\n.option sparse"
+        corners.append(ac.corner(folder, fields, code, f"{name}_{code}", 0.1 if code > 200 else 0.01,
+                                 2e3 if code > 200 else 200, nodesets=seeds)[0])
+    return corners
 
 
 def main():

@@ -5,6 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
+import converged  # noqa: E402
+
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 OPTIONS = "method=gear reltol=1e-4"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -31,6 +34,10 @@ def run(folder, name, deck):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or "fatal error" in log:
         raise RuntimeError(f"ngspice {name} failed (exit {result.returncode}), see {folder / name}.log")
+    fallbacks, stops = converged.count_failures(log)
+    if fallbacks or stops:
+        raise RuntimeError(f"ngspice {name}: {fallbacks} fallback operating points and {stops} stopped "
+                           f"transients, see {folder / name}.log")
     return log
 
 

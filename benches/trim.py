@@ -9,9 +9,9 @@ import function  # noqa: E402
 import trim_fit  # noqa: E402
 
 TARGETS = (4, 10, 40)
-TOP_STOP_MS = 24       # two HOLDs of 5 ms and two ramps of 3.6 ms at the slowest corner, with margin
-SECOND_STOP_MS = 100   # two HOLDs of 5 ms and two ramps of 41.6 ms (4 Hz, 4 % slow), with margin
-CHANGE_US = 300        # the tester writes the second code here, and pulses START 100 us later
+TOP_STOP_MS = 22       # START at 3 ms, two HOLDs of 5 ms and two ramps of 3.6 ms at the slowest corner
+SECOND_STOP_MS = 100   # the same with two ramps of 41.6 ms (4 Hz, 4 % slow), with margin
+CHANGE_US = 3000       # the tester writes the second code here, and pulses START 100 us later
 
 
 def main():

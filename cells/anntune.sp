@@ -1,8 +1,8 @@
 .subckt anntune VDD VDDD VSS VIN VCM VOUT IREF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
-+ B0 B1 B2 B3 B4 B5 TM PH HOLD CEN CMPO
++ B0 B1 B2 B3 B4 B5 TM PH HOLD CEN CMPO READY
 
 * BIAS AND TUNING
-XBIAS VDD VSS IREF VBN IB1 IB2 IBQ IBC IBO bias_gen
+XBIAS VDD VSS IREF VBN IT1 IB1 IB2 IBQ IBC IBO RDYH RDYB bias_gen
 XDAC VDD VSS VBN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 B4 B5
 + IT1 IT2 ITQ tune_dac
 
@@ -11,6 +11,13 @@ XG1 VDD VSS VIN VOUT X VCM IT1 IB1 gm_cell
 XGQ VDD VSS VCM X X X ITQ IBQ gm_cell
 XG2 VDD VSS G2P G2N Y VCM IT2 IB2 gm_cell
 XBUF VDD VSS Y VOUT IBO out_buf
+
+* START-UP PRESET
+* X and Y sit at VCM until the tuning currents and the cells are up, because at
+* code 16 the cells alone would need about 100 ms to lift them from 0 V.
+XSPX VCM X RDYB RDYH VDD VSS tgate
+XSPY VCM Y RDYB RDYH VDD VSS tgate
+XLRD VDDD VSS RDYH READY level_down
 
 * 20 pF each as four 5 pF units, bottom plate on VSS
 XC1A X VSS cap_cmim w=57.74u l=57.74u

@@ -1,4 +1,3 @@
-* Written by cells/gm_cell_gen.py (python3 cells/gm_cell_gen.py cells/gm_cell.sp): edit the generator.
 .subckt gm_cell VDD VSS INP INN OUT OUTQ ITUNE IBIAS
 
 * TUNE MIRROR
@@ -36,6 +35,24 @@ XM2_1 b INN m2_1 VSS sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u p
 XM2_2 m2_1 INN m2_2 VSS sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
 XM2_3 m2_2 INN m2_3 VSS sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
 XM2_4 m2_3 INN s VSS sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
+
+* DRAIN TIE
+* With one pair device weak or off, its drain is tied to the other, regulated drain, so that
+* side's loop sees a resistive drain instead of a second integrator. At balance it carries
+* no current. A TIA offset adds its voltage over R_X to the output, so R_X is kept large.
+XRX_1 a rx_1 VSS rhigh w=0.5u l=1544u b=0 ; R_X = 10 Mohm, largest value that settles a 0.8 V step
+XRX_2 rx_1 b VSS rhigh w=0.5u l=1544u b=0
+
+* DRAIN CLAMPS
+* With one pair device off, its drain sits on the clamp at the pull-up current, about one
+* threshold above s. That side's TIA input is then off and its M3 or M4 stays off, so the
+* loop of that side is open instead of ringing on a drain loaded by capacitance alone.
+XMKA a a s VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u ; conducts only well above the 0.3 V largest VDS
+XMKB b b s VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMPA_1 a ITUNE mpa_1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u ; I_tune / 107, about 1 % of a side
+XMPA_2 mpa_1 ITUNE VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMPB_1 b ITUNE mpb_1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMPB_2 mpb_1 ITUNE VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
 * DRIVE AND OUTPUT DIVISION
 XM3_1 c3 oa m3_1 VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u ; 56 fingers of M5's 0.3u, k_out = 1/28
@@ -94,6 +111,20 @@ XM10Q_1 f10q fq m10q_1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1
 XM10Q_2 m10q_1 fq m10q_2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XM10Q_3 m10q_2 fq VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XM12Q OUTQ vb2 f10q VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* WAKE-UP
+* The gate of XMSC is held one XMSD gate voltage above VSS, so it conducts only while s is
+* near VSS, below the input common-mode floor. Its current, mirrored 1:1, is drawn from oa
+* and ob and turns M3 and M4 on until s rises. The pull fades exponentially as s rises, so it
+* has no switching node for Newton to trip on and is negligible anywhere in the live range.
+XMSG vg ITUNE VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u ; I_tune / 53
+XMSD vg vg VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMSC h vg s VSS sg13_hv_nmos w=20u l=10u ng=2 as=8p ad=8p ps=41.6u pd=41.6u ; 20 times XMSD, 0.38 I_tune with s at VSS
+XMHD h h VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMHM wk h VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMWD wk wk VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMWA oa wk VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMWB ob wk VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
 * TAIL SINK
 XM29 s t40 VSS VSS sg13_hv_nmos w=20u l=4u ng=2 as=8p ad=8p ps=41.6u pd=41.6u ; two fingers of M40, I0 = 2 (I21 - I22)

@@ -19,6 +19,16 @@ Logic
 - **Reset never fired in the RTL test.** COUNT and the flags read unknown after reset because the testbench started RST_N at 0 with no edge, so the asynchronous reset never ran. RST_N now starts unknown, as at power-up.
 - **Count offset of the synchroniser.** Each ramp runs one to two cycles past its trip through the two-flop synchroniser, so the logic takes three cycles off the sum of both ramps. COUNT = ceil(t1/T) + ceil(t2/T) - 1 is then unbiased on average, and the Icarus test checks that formula.
 
+Bias and start-up
+-----------------
+
+- **Gate line slewed by the reference branch.** The first bias_gen set VBN with a diode-connected 103-finger replica fed from an 11 nA branch, so 0.21 nF of gate line charged at about 54 V/s and the tuning currents flowed only 8 ms after VDD. The replica's drain D now takes the reference current and an nMOS follower (gate D, source VBN, 45 nA sink) drives the line. The line slews on the follower's own current, and the replica current matches the reference at any follower VGS, so no buffer offset reaches ITUNE.
+- **Loop with two slow poles.** D is an integrating node and the line pole sits near 8 krad/s. A capacitor on D alone would need about 46 pF and would slew D at 0.2 V/ms. 16 Mohm of rhigh in series with 4 pF puts a zero below crossover, and the loop crosses at 4.4 kHz with 70 degrees at tt, 60 degrees and 15 % overshoot at ss_70c_3v0 (scratch loop and step decks).
+- **READY high while VDD was below the thresholds.** At code 0 READY followed VDD up to 0.59 V (tt) and 0.70 V (ss_0c_3v0) in the first 25 us of the ramp, because the inverter's pull-up outran its pull-down. The inverter now has a weak pull-up and a strong pull-down, and the peak at code 0 is 0.15 to 0.21 V.
+- **Hysteresis is not seen by a DC sweep.** A falling DC sweep of the code found READY dropping at code 7, where a transient finds 2.5 LSB, because sweep points that need gmin stepping lose the latched state. The READY thresholds (9.7 LSB rising, 2.5 LSB falling) come from a transient with a ramped ITUNE1 current.
+- **DAC bench slowed by the READY sense diode.** With bias_gen's ITUNE1 pin on a diode fed by a copy of ITUNE1, a quarter to three quarters of the sweep points needed gmin stepping and the 1024-code sweep took 12.5 minutes at ff_0c_3v6. The DAC bench holds that pin at 2.0 V, so it no longer sees READY.
+- **Vector names that are node names.** In a control section ``let ready = ...`` overwrote the vector of node ready, so result vectors take names that no node uses.
+
 Tuning DAC
 ----------
 
@@ -33,16 +43,26 @@ Transconductor
 - **Device count.** Stacks of 10 um segments gave 310 devices a cell, and operating points of minutes. Fewer, longer-drawn segments brought it to 118 MOS, and one cell now converges by gmin stepping in about 5 s.
 - **Loop-gain bench.** The first bench held the open copy's TIA output with a controlled source at a forced DC point, and that copy's operating point never converged. The open copy now keeps its own DC loop, and a 1 GF bench capacitor holds its TIA outputs at AC ground.
 - **Results across ngspice analyses.** ``let`` vectors of one analysis are not visible after the next one, so benches keep per-code results in ``set`` variables.
+- **The reported dead state was mostly the fallback.** One cell with bench bias at INP = 2.1 V and INN = 0 V has no Newton solution from scratch, and the 10 us transient fallback reads a = 0.05 V, b = 0.46 V, s = 0.015 V and 52 nA of tail, the figures first taken for a latched state. In that state the TIA inputs carry pA while XM0 still sources 200 nA into capacitors, so it is no DC solution. The checks that count are a sweep that starts from the balanced point and a transient from the collapsed state.
+- **Limit cycle with one pair device weak.** At code 1023 a step to 0.8 V of differential input left b cycling from 0.48 to 1.06 V near 50 kHz. The weak device still conducts in subthreshold at a high output resistance, so its drain is loaded by capacitance alone while oa or ob integrates, and that side's loop holds two integrators. A 2 Mohm zero resistor in series with CA and CB changed nothing. R_X, two rhigh halves of about 5 Mohm between a and b, ties the weak drain to the regulated one. It carries no current at balance or in common mode. The 0.8 V step now leaves 0.5 to 0.6 mV p-p (``step`` bench, tt), 20 Mohm still rang, and the differential margin at code 1023 rose from 56 to 74 degrees as its loop gain halved. A TIA offset now also drives its voltage over R_X into the output, which adds about 30 % to the TIA's share of the input offset.
+- **Drain clamps and pull-ups.** With one input at VSS the off side's drain has no load at all. A diode-connected hv nMOS from a and from b to s, with pull-ups of about I_tune/107, puts that drain one threshold above s, so that side's TIA input and its M3 or M4 turn off cleanly. The pull-ups add equal currents to both sides, so they cancel in the output.
+- **Wake-up detector that overshot.** A first detector pulled oa and ob down whenever copies of M3 and M4 carried little current. At code 16 it drove oa to 2.2 V and s to 2.2 V with the pair cut off, and recovery took many milliseconds because s carries 15 pF. A detector whose node switched from rail to rail then broke the operating point at ss_0c_3v0. The detector now works in current mode from s: an nMOS conducts only while s is below about 0.13 V, under the common-mode floor, and its current is mirrored into sinks on oa and ob, so its pull fades as s rises and no node switches.
+- **Code 16 step residue was slow settling.** The 27 to 31 mV p-p that a step left at code 16 after 300 us was a monotonic drift of a, b and s with a time constant of about 1.7 ms at tt, because the pair's excess current on the 15 pF of s is small there. The step bench reads code 16 4 ms after the step.
 - **VDS offset of about 3 mV (open).** At code 16 VDS is 8.2 mV against 4.5 mV from R I_B, so Gm is 30 % high there and the I0 generator, which works from R I_B, gives 3.3 nA where the real VDS needs 5.7 nA. The pair's overdrive is then too low, and the range falls from 453 mV at code 1023 to 271 mV at code 16 (``dmr`` bench, tt). The likely causes are the TIA's finite gain at low current and the unequal drain voltages of the TIA mirror (M2AD at 0.6 V against M2A at 2.5 V). A cascode on M2A is the next step, then the Wilson current retuned for the narrower pair.
 
 Whole filter
 ------------
 
-- **No operating point for the whole filter (open).** One gm_cell converges alone with ideal bias currents, and so do bias_gen with tune_dac. One cell fed by the real tune_dac does not: gmin stepping lands on a state with VBN near 0 V, no tuning current and a dead tail. With KLU and ``rshunt=1e12`` that case converges by source stepping in about 40 s, but the whole filter (three cells, DAC, bias, buffer, comparator, shifters and switches) still fails gmin and source stepping, and the transient operating point that ngspice falls back to is a dead state (VOUT near 0 V). Nodesets on thirty nodes of each cell from a one-cell solution did not help. Until this is solved, every whole-filter row stays in ``signoff/pending``.
-- **Time reversal with a 10 us step.** A test-mode transient with a 10 us maximum step stopped with "time reversal in Icarus Shim VPI" at the first TEST edge, although a stand-in run of the same bench had passed. The transient benches keep the 10 us step because a 1 to 2 us step made a 36 ms run take several minutes with three stand-in cells, and this is listed with the whole-filter rows.
+- **No operating point for the whole filter.** With the gate line set by a diode fed from 11 nA, Newton failed for the whole filter and the benches read ngspice's 10 us fallback, a dead state with VBN at 0.11 V. With the gate-line loop of bias_gen the operating point at code 1023 converges by dynamic gmin stepping in about 60 s at tt. At code 16 gmin and source stepping still fail, with the first cell as with the present one. The code 16 point is now reached along a DC sweep of the selects from the solved point at code 1023, each sweep point starting from the one before, and the nodes of the last point seed a Sparse operating point that converges in a few seconds. The whole-filter operating point therefore takes about a minute at tt, against 20 s asked for.
+- **Fallbacks read as operating points.** Any run whose log holds "Transient op started" or "timestep too small" is now refused: ``benches/post/converged.py`` is the post of every deck bench, and the command benches check each ngspice log the same way.
+- **rshunt biased the offset.** ``rshunt=1e12`` puts 1 pA/V on every node. On Y that needs about 2 pA from G2, which is 4 mV of input offset at the 4 Hz code, so it was removed. The operating point at code 1023 converged without it in about the same time.
+- **KLU refuses full nodesets.** With KLU a nodeset on a node without its own matrix element stops the operating point ("KLU mode cannot create a new element"), so the seeded operating points are solved with Sparse.
+- **Time reversal with a 10 us step.** A test-mode transient with a 10 us maximum step stopped with "time reversal in Icarus Shim VPI" at the first TEST edge. With a 2 us step a 41 ms count ran clean at tt in 14 minutes, so the count benches use 2 us.
 - **Operating point of the digital co-simulation.** In a deck that runs .ac before a transient, the .ac operating point sees every d_cosim output at 0 (code 0) and the second analysis fails with "This VVP simulation has already run and can not be reused". The function and trim benches therefore run the count and the .ac as separate decks from one command, and the .ac decks drive the DAC selects from the code directly.
 - **Reference pin compliance.** With the filter dead, 100 nA into the 1 G bench resistor drove IREF to tens of volts and stopped the transient on "timestep too small" at node iref. The bench source now has a clamp diode to its own supply.
 - **False passes from a dead filter.** In the first whole sign-off run the dead operating point still printed figures, and some met their limits (f0_bottom at three corners, and a supply current of -0 from a transient that had stopped at 4.3 ms). Every whole-filter bench now runs an operating point first and prints its figures only when all three tails carry current and VOUT follows VIN, and the supply bench also requires the transient to reach its end.
 - **Comparisons in ngspice control lines.** ``>`` and ``<`` in a ``let`` line are taken as output redirection ("ambiguous output redirect"), so the whole-filter benches write every comparison as ``gt``, ``lt`` or ``le``. The block benches compare with ``<`` and ``>`` only in ``if`` and ``while`` lines, where they ran without that error.
 - **Noise part names with spaces.** ngspice names some resistor noise parts with spaces ("... 1/f noise"), which the noise ranking script first rejected as unparsed lines. It now reads names up to the last ``=``.
-- **Power-up transient of the whole filter (open).** A scratch run with VDD ramped from 0 to 3.3 V in 100 us stopped at 58 us on "timestep too small" at node iref, the input of bias_gen, before any cell came alive. This is the next thing to look at, together with a start-up path for the cells.
+- **Power-up transient stopped during the supply ramp.** With VDD, VDDD, IREF and VCM ramped together from 0 V in 100 us, the transient stopped on "timestep too small" at 23 to 49 us, with VDD between 0.45 and 1.3 V, whatever the solver (KLU or Sparse), rshunt, gmin, abstol, reltol, maxord or integration method. ngspice named node iref or the bench's clamp diode, but the nodes that moved in the last steps were inner nodes of pair and DAC-select stacks, and without the three cells the same ramp ran clean. The default truncation tolerance takes steps in this region, where every device is in weak inversion, that Newton then cannot follow. With ``trtol=1`` and a 2 us maximum step the ramp runs, and the power-up benches use both.
+- **Count transient from a code 0 operating point.** The logic's outputs read as code 0 at the operating point, where the cells carry no current and Newton fails, and the fallback state then stopped the count at 0.67 ms. The count benches now start at power-up from 0 V with ``uic``, so the count runs after READY on a live circuit.
+- **Cause of the stop at 8.6 ms (first cut).** The review's power-up runs stopped at 8.61 to 8.64 ms, when the slow gate line first let the tails flow. The review's runs with the gate line held showed G1 (INP at VIN, INN at VOUT near 0 V) in a limit cycle near 140 kHz at that moment, and the nodes that jumped in the last steps were the inner nodes of the M3 to M6Q stacks in G2 and GQ as those cells woke. We take the cause to be that overload oscillation of the VDS loop together with floating stack nodes, because with R_X and the drain clamps the one-input-at-VSS step settles, and with the X and Y preset no cell is overloaded at power-up any more.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and on the kit's model cards, and ran no simulation. A second reading of the plan added cases C1 to C6. The table keeps each failing case, its severity, the fix and the run that covers it now. Where nothing covers a case yet, the table says so and the item stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and on the kit's model cards, and ran no simulation. A second reading of the plan added cases C1 to C6. The first transistor-level cut was then run as it landed, and a reading of the new start-up plan added R10 to R20. The table keeps each failing case, its severity, the fix and the run that covers it now. Where nothing covers a case yet, the table says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,58 @@ The plan was read by reviewers who had no part in it and who were given only the
      - moderate
      - The model takes each binary bit and thermometer unit from a DC run of the transistor tune_dac at the same corner.
      - The model is not built yet. ``benches/dac.sp`` prints the bit currents and the carry steps that it will read.
+   * - R10
+     - Gmin and source stepping fail for the whole filter, and the benches read ngspice's 10 us fallback state (VBN at 0.11 V, gain_dc of -95.6 dB) as the operating point.
+     - serious
+     - The gate-line loop in bias_gen lets Newton converge at code 1023. Low codes are reached along a DC sweep of the selects from code 1023. Any log with a fallback or a stopped transient is refused.
+     - ``benches/post/converged.py`` as the post of every deck bench, and the same check in every command bench (``benches/spice_run.py``); ``ac``, ``offset`` and ``startup`` take low codes from the DC path.
+   * - R11
+     - VBN charged at 54 V/s from the 11 nA branch, so the tuning currents flowed 8 ms after VDD.
+     - serious
+     - A follower drives the gate line in a loop closed on the replica's current, with a zero on D.
+     - ``itune_settle`` row (``bias_start`` bench, 2 ms at every corner) and the ``startup`` bench, which prints the ITUNE settling of every case.
+   * - R12
+     - The power-up transient of the whole filter stopped at 8.6 ms.
+     - serious
+     - R_X and the drain clamps in gm_cell, the X and Y preset, and ``trtol=1`` with a 2 us step in the power-up decks.
+     - ``make powerup`` (20 ms at tt), result in the design notes.
+   * - R13
+     - A self-holding dead state of the VDS loop with one input far out.
+     - serious
+     - Drain clamps and pull-ups, and a current-mode wake-up from s.
+     - ``overload`` bench (input sweeps both ways and a transient from the collapsed state).
+   * - R14
+     - At code 16 the integrators need about 100 ms to reach the common-mode range.
+     - serious
+     - X and Y are held at VCM through hv transmission gates while READY is low.
+     - ``startup`` bench at code 16, which prints the step of X and Y at the release.
+   * - R15
+     - A transient op that covers only the start-up leaves the offset unsettled.
+     - serious
+     - Offsets come from solved DC points only.
+     - ``offset`` bench (points of a DC sweep) and the fallback check of R10.
+   * - R16
+     - M3 and M4 cannot both keep conducting with one input far out.
+     - serious
+     - The off side's drain is clamped inside the TIA's input range, and the wake-up acts only while s is below the common-mode floor.
+     - ``overload`` bench, as R13.
+   * - R17
+     - 120 nA slews VBN but does not settle ITUNE to 2 % in 1 ms, and an open buffer's offset scales ITUNE.
+     - moderate
+     - The loop of R11, which has no buffer offset in its path.
+     - ``itune_settle`` row; ``startup`` bench.
+   * - R18
+     - Fold mirrors at code 16 come up 17 to 42 ms after the bias.
+     - moderate
+     - The fold-mirror gates come up while X and Y are held.
+     - ``startup`` bench prints the step of X and Y at the release.
+   * - R19
+     - READY must follow the cells' tuning current, and a START before READY held Y into the first ramp.
+     - moderate
+     - READY follows a quarter of G1's tune diode against DAC units and waits for the gate-line loop. The logic synchronises READY and sets ERR on a START while it is low.
+     - ``startup`` cases with VDDD 2 ms late and the code written 5 ms late; ``start_before_ready`` in ``tests/test_rtl.py``.
+   * - R20
+     - The VDS loop rang at 0.4 V and oscillated at larger differential inputs.
+     - serious
+     - R_X between the pair drains gives a weak side's drain a resistive path.
+     - ``step_ring`` row (``step`` bench, 0.2, 0.4 and 0.8 V and one input at VSS, codes 16 and 1023, every corner).

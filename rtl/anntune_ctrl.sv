@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module anntune_ctrl #(
-    parameter int HOLD_CYCLES = 500          // 5 ms at 100 kHz
+    parameter int HOLD_CYCLES = 500          // 5 ms at 100 kHz, against 3.1 ms to settle after a code step
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -11,6 +11,7 @@ module anntune_ctrl #(
     input  logic        START,
     input  logic [9:0]  CODE,
     input  logic        COMP,                 // comparator, from level_down
+    input  logic        READY,                // bias settled, from level_down
     output logic [14:0] T,
     output logic [5:0]  B,
     output logic        HOLD,
@@ -34,6 +35,7 @@ module anntune_ctrl #(
     logic comp_meta, comp_sync;
     logic start_meta, start_sync, start_last;
     logic test_meta, test_sync;
+    logic ready_meta, ready_sync;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -44,6 +46,8 @@ module anntune_ctrl #(
             start_last <= 1'b0;
             test_meta  <= 1'b0;
             test_sync  <= 1'b0;
+            ready_meta <= 1'b0;
+            ready_sync <= 1'b0;
         end else begin
             comp_meta  <= COMP;
             comp_sync  <= comp_meta;
@@ -52,6 +56,8 @@ module anntune_ctrl #(
             start_last <= start_sync;
             test_meta  <= TEST;
             test_sync  <= test_meta;
+            ready_meta <= READY;
+            ready_sync <= ready_meta;
         end
     end
 
@@ -93,7 +99,16 @@ module anntune_ctrl #(
         end else begin
             case (state)
                 IDLE, FINISHED: begin
-                    if (start_sync && !start_last) begin
+                    if (start_sync && !start_last && !ready_sync) begin
+                        // X and Y are still preset, so no ramp would mean anything
+                        state      <= FINISHED;
+                        hold_q     <= 1'b1;
+                        phase_q    <= 1'b0;
+                        COUNT      <= '0;
+                        DONE       <= 1'b1;
+                        OVF        <= 1'b0;
+                        ERR        <= 1'b1;
+                    end else if (start_sync && !start_last) begin
                         state      <= HOLDING;
                         hold_q     <= 1'b1;
                         phase_q    <= 1'b0;

@@ -15,6 +15,7 @@ CASES = [
     "overflow",
     "filter_mode_no_clock",
     "test_falls_clock_stopped",
+    "start_before_ready",
 ]
 
 

@@ -7,7 +7,7 @@
 module anntune_ctrl_cosim #(
     parameter int HOLD_CYCLES = 500
 ) (
-    input  wire [14:0] din,      // CODE[9:0], COMP, START, TEST, RST_N, CLK from bit 0 up
+    input  wire [15:0] din,      // CODE[9:0], COMP, START, TEST, RST_N, READY, CLK from bit 0 up
     output wire [24:0] dout,     // T[14:0], B[5:0], HOLD, PH, TM, CEN from bit 0 up
     output wire [16:0] status    // COUNT[13:0], DONE, OVF, ERR from bit 0 up
 );
@@ -18,7 +18,8 @@ module anntune_ctrl_cosim #(
         .START (din[11]),
         .TEST  (din[12]),
         .RST_N (din[13]),
-        .CLK   (din[14]),
+        .READY (din[14]),
+        .CLK   (din[15]),
         .T     (dout[14:0]),
         .B     (dout[20:15]),
         .HOLD  (dout[21]),

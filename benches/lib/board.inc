@@ -20,14 +20,12 @@ CL vout 0 10p
 
 * DEVICE UNDER TEST
 XDUT vdd vddd 0 vin vcm vout iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ b0 b1 b2 b3 b4 b5 tm ph hold cen cmpo anntune
++ b0 b1 b2 b3 b4 b5 tm ph hold cen cmpo ready anntune
 
 * CONVERGENCE
 * The biquad's DC loop has a very high gain, so the operating point starts from the common mode.
-* rshunt puts 1 pA/V from every node to ground, under 1 % of one DAC LSB, and lets Newton
-* solve the integrating nodes directly instead of through minutes of gmin stepping.
+* No rshunt: 1 pA/V on Y needs 2 pA from G2, which reads as 4 mV of offset at the 4 Hz code.
 .nodeset v(xdut.x)=2.1 v(xdut.y)=2.1 v(vout)=2.1
-.option rshunt=1e12
 
 * KLU solves the whole filter about ten times faster than Sparse. The noise bench selects Sparse
 * again, because KLU breaks .noise.

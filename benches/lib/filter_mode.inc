@@ -8,3 +8,4 @@ RHO hold_src hold 1k
 VCE cen_src 0 0
 RCE cen_src cen 1k
 CCMPO cmpo 0 5f
+CREADY ready 0 5f

@@ -13,13 +13,14 @@ module anntune_ctrl_tb;
     logic        start = 1'b0;
     logic [9:0]  code = 10'd512;
     logic        comp = 1'b0;
+    logic        ready = 1'b1;
     logic [14:0] t;
     logic [5:0]  b;
     logic        hold, ph, tm, cen, done, ovf, err;
     logic [13:0] count;
 
     anntune_ctrl dut (
-        .CLK(clk), .RST_N(rst_n), .TEST(test), .START(start), .CODE(code), .COMP(comp),
+        .CLK(clk), .RST_N(rst_n), .TEST(test), .START(start), .CODE(code), .COMP(comp), .READY(ready),
         .T(t), .B(b), .HOLD(hold), .PH(ph), .TM(tm), .CEN(cen),
         .COUNT(count), .DONE(done), .OVF(ovf), .ERR(err)
     );
@@ -185,6 +186,25 @@ module anntune_ctrl_tb;
             check("ph after test", ph, 0);
             check("tm after test", tm, 0);
             check("cen after test", cen, 0);
+        end else if (name == "start_before_ready") begin
+            ramp1_ns = 300000.0;
+            ramp2_ns = 300000.0;
+            ready = 1'b0;
+            reset_and_clock();
+            measure();
+            check("done", done, 1);
+            check("err", err, 1);
+            check("count", count, 0);
+            check("ovf", ovf, 0);
+            check("hold after refusal", hold, 1);
+
+            // the same part measures once READY has come up
+            ready = 1'b1;
+            repeat (4) @(posedge clk);
+            measure();
+            check("done after ready", done, 1);
+            check("err after ready", err, 0);
+            check("count after ready", count, expected(ramp1_ns, ramp2_ns));
         end else begin
             $display("FAIL unknown case %s", name);
             failures++;

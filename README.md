@@ -13,38 +13,30 @@ anntune is a tunable second-order Gm-C low-pass filter for the sensor inputs of 
 
 | Block | File | What it is |
 |---|---|---|
-| gm_cell | cells/gm_cell.sp | triode pair, TIA with R, M3/M4 drive, division to OUT and OUTQ (5/12), tune mirror, delta = 1 tail generator |
+| gm_cell | cells/gm_cell.sp | triode pair, TIA with R, M3/M4 drive, division to OUT and OUTQ (5/12), tune mirror, delta = 1 tail generator, drain tie R_X and clamps, wake-up from s |
 | tune_dac | cells/tune_dac.sp | 15 thermometer units of 64 LSB and 6 binary bits, three equal sink outputs, 110 pA LSB |
-| bias_gen | cells/bias_gen.sp | IREF diode, DAC gate line, 50 nA bias sinks |
+| bias_gen | cells/bias_gen.sp | IREF diode, gate line driven by a follower in a loop closed on a replica's current, 50 nA bias sinks, READY |
 | out_buf | cells/out_buf.sp | unity-gain buffer for the 10 pF pin |
 | comparator | cells/comparator.sp | continuous-time, nMOS input, off outside test mode |
-| level_up, level_down, tgate | cells/ | 1.2 V to 3.3 V shifters and the test switches |
-| anntune | cells/anntune.sp | analog top with C1, C2 and the test-mode switches |
-| anntune_ctrl | rtl/anntune_ctrl.sv | thermometer decode, two-ramp sequencer, synchroniser, 14-bit counter |
+| level_up, level_down, tgate | cells/ | 1.2 V to 3.3 V shifters and the test and preset switches |
+| anntune | cells/anntune.sp | analog top with C1, C2, the test-mode switches and the X and Y preset |
+| anntune_ctrl | rtl/anntune_ctrl.sv | thermometer decode, two-ramp sequencer, synchronisers for the comparator and READY, 14-bit counter |
+
+## Start-up
+
+bias_gen drives the DAC gate line (about 0.2 nF) with an nMOS follower whose gate is the drain of a 103-finger replica fed by the reference branch, so the replica's current equals the reference at any follower VGS, and the line settles in well under a millisecond. READY rises when a quarter of G1's tune diode current exceeds DAC units on the gate line (9.7 LSB rising, 2.5 LSB falling) and the gate-line loop has settled. While READY is low, X and Y are held at VCM through hv transmission gates, and a START sets ERR. Each gm_cell has a resistor R_X between its pair drains and diode clamps to s, so a weak or off pair device leaves its drain a resistive path, and a current-mode wake-up that pulls the TIA outputs down only while s is near VSS.
 
 ## Status and results
 
-This is the first whole-circuit cut. Every block exists as transistors and works on its own benches at the typical corner, but the operating point of the whole filter does not converge yet, so no whole-filter figure is met and the main function row is open. Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. Rows not met stand in `signoff/pending` with their reasons.
+The whole filter is live at tt with its logic: its operating point converges, it powers up from 0 V, and the test-mode count agrees with the .ac corner. Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. Rows not met stand in `signoff/pending` with their reasons.
 
-All figures below come from the schematic, from one run of `signoff run signoff/anntune.toml` (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt). Rows marked project are the project's own; the others are the specification's.
-
-| Row | Limit | tt | ss_0c_3v0 | ss_70c_3v0 | ff_0c_3v6 | Status |
-|---|---|---|---|---|---|---|
-| stability (VDS loop, gm_cell) | 45 deg min | 56.2 | 58.1 | 57.1 | 43.3 | not met at ff_0c_3v6 |
-| dmr (gm_cell) | 400 mV min | 271 | 315 | 368 | 316 | not met |
-| dmr_spread (gm_cell) | 25 % max | 40.2 | 30.3 | 31.4 | 59.4 | not met |
-| cmr (gm_cell, stretch) | 1.4 V max | 1.085 | 1.260 | no value | 1.208 | stretch, gates nothing |
-| buffer_pm (out_buf, project) | 45 deg min | 85.7 | 85.7 | 85.9 | 85.5 | met |
-| comparator_delay (project) | 2 us max | 0.89 | 0.83 | 0.95 | 0.84 | met |
-| dac_monotonic (tune_dac, project) | 0 steps | 0 | 0 | 0 | 0 | met |
-| f0_top, f0_bottom, trim, function_tt, function, thd, noise, offset_4hz, offset_40hz, supply, startup | | | | | | not met: the whole filter has no live operating point yet, and the benches print no figure from a dead one |
-| model, logic and flow rows | | | | | | not built yet |
-
-Other figures at tt from the block benches (`signoff sim signoff/anntune.toml BENCH --corner tt`): gm_cell Gm at code 1023 is 13.2 nS (target 11.7 nS) and 0.27 nS at code 16, OUTQ/OUT is 0.417 (dmr bench). tune_dac's LSB is 112 pA with 1.7 pA of leakage at code 0, and tune_dac with bias_gen draws 0.47 uA (dac bench). out_buf draws 0.50 uA with 0.1 mV of offset (buffer bench). The test-mode logic, comparator and shifters count 684 against 683.6 expected on a bench ramp at code 512 (ctrl_demo bench, which is not part of the sign-off run).
+RESULTS_TABLE
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command, and is judged by it alone: `signoff run signoff/anntune.toml` runs every bench at the four corners of `signoff/anntune.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Every bench takes its operating point from a converged DC solution, and a run whose ngspice log shows a fallback ("Transient op started") or a stopped transient is refused. Codes below 1023 are reached along a DC sweep of the DAC selects from the solved point at code 1023 (`benches/code_path.py`). Transients that include power-up start from all nodes at 0 V.
 
 Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (for the logic in ngspice's d_cosim and for the RTL tests), Python 3 with NumPy and pytest.
 
@@ -58,4 +50,6 @@ Pass the tests (measurement scripts and the RTL):
 
     make test
 
-`make bench BENCH=dmr CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`. The sign-off run took 30 minutes on 8 cores in the work tree, and the whole of `.ci/run` took 32 minutes on 8 cores in a fresh clone (about 200 CPU-minutes, most of it the 30 offset samples, dmr and cmr), so on 2 cores it should take about 100 minutes. That figure for 2 cores is an estimate and was not run.
+Both install the Python packages they import (`requirements.txt`) on first use. `make bench BENCH=ac CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. Longer records run outside CI: `make powerup` (20 ms power-up at tt), `make hold` (settling after a code step, which sets HOLD_CYCLES) and `make overload` (gm_cell input sweeps to both rails). `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
+
+CI_TIME
