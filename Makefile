@@ -3,7 +3,7 @@
 CONFIG      := signoff/anntune.toml
 COSIM       := build/cosim/anntune_ctrl_cosim.vvp
 
-.PHONY: all setup build test function signoff bench powerup hold overload trim clean
+.PHONY: all setup build test function signoff bench powerup hold overload trim dmr clean
 
 all: build
 
@@ -47,6 +47,11 @@ trim: build
 # settling after a code step from 1023 to the 4 Hz code, which sets HOLD_CYCLES
 hold: build
 	signoff sim benches/long/long.toml hold --corner tt --out build/long/hold
+
+# gm_cell differential range, outside CI while its DC sweeps still fall back
+DMR_CORNER ?= tt
+dmr: build
+	signoff sim benches/long/long.toml dmr --corner $(DMR_CORNER) --out build/long/dmr_$(DMR_CORNER)
 
 # gm_cell input sweeps to both rails and a wake-up from the collapsed state, outside CI
 overload: build

@@ -12,6 +12,7 @@ import thd  # noqa: E402
 
 TARGET_HZ = 40
 FREQUENCY = 10
+PATH_STEP = 0.005     # a path of 50 points to code 411 fell back at three of them at tt
 
 # The first 200 ms let the 40 Hz corner and the input coupling settle, and two periods are kept.
 SINE_DECK = """anntune distortion at 300 mV peak and 10 Hz, code {code}
@@ -48,10 +49,10 @@ def main():
     # Gm is close to linear in code, so one proportional step and one correction land on the nearest code.
     f_top, _ = ac.corner(folder, fields, ac.TOP, "thd_top", 0.1, 2e3)
     code = min(ac.TOP, round(ac.TOP * TARGET_HZ / f_top))
-    seeds = ac.path_nodesets(folder, fields, ac.TOP, code) + "\n.option sparse"
+    seeds = ac.path_nodesets(folder, fields, ac.TOP, code, PATH_STEP) + "\n.option sparse"
     f_first, _ = ac.corner(folder, fields, code, "thd_first", 0.1, 2e3, nodesets=seeds)
     code = min(ac.TOP, round(code * TARGET_HZ / f_first))
-    seeds = ac.path_nodesets(folder, fields, ac.TOP, code)
+    seeds = ac.path_nodesets(folder, fields, ac.TOP, code, PATH_STEP)
     corner, _ = ac.corner(folder, fields, code, "thd_code", 0.1, 2e3, nodesets=seeds + "\n.option sparse")
 
     # SINE RECORD

@@ -29,6 +29,8 @@ Bias and start-up
 - **DAC bench slowed by the READY sense diode.** With bias_gen's ITUNE1 pin on a diode fed by a copy of ITUNE1, a quarter to three quarters of the sweep points needed gmin stepping and the 1024-code sweep took 12.5 minutes at ff_0c_3v6. The DAC bench holds that pin at 2.0 V, so it no longer sees READY.
 - **Vector names that are node names.** In a control section ``let ready = ...`` overwrote the vector of node ready, so result vectors take names that no node uses.
 
+- **HOLD length.** After a step from code 1023 to 44 at tt, ITUNE of G2 settles to 0.2 % in 2.8 ms and G2's VDS in 3.1 ms (``make hold``), with a slow tail of about 1.7 % between 1 and 4 ms in the tuning current. HOLD_CYCLES stays at 500 (5 ms at 100 kHz).
+
 Tuning DAC
 ----------
 
@@ -48,6 +50,9 @@ Transconductor
 - **Drain clamps and pull-ups.** With one input at VSS the off side's drain has no load at all. A diode-connected hv nMOS from a and from b to s, with pull-ups of about I_tune/107, puts that drain one threshold above s, so that side's TIA input and its M3 or M4 turn off cleanly. The pull-ups add equal currents to both sides, so they cancel in the output.
 - **Wake-up detector that overshot.** A first detector pulled oa and ob down whenever copies of M3 and M4 carried little current. At code 16 it drove oa to 2.2 V and s to 2.2 V with the pair cut off, and recovery took many milliseconds because s carries 15 pF. A detector whose node switched from rail to rail then broke the operating point at ss_0c_3v0. The detector now works in current mode from s: an nMOS conducts only while s is below about 0.13 V, under the common-mode floor, and its current is mirrored into sinks on oa and ob, so its pull fades as s rises and no node switches.
 - **Code 16 step residue was slow settling.** The 27 to 31 mV p-p that a step left at code 16 after 300 us was a monotonic drift of a, b and s with a time constant of about 1.7 ms at tt, because the pair's excess current on the 15 pF of s is small there. The step bench reads code 16 4 ms after the step.
+- **No operating point for one cell at ff_0c_3v6 below code 32 (open).** Gmin and source stepping fail at codes 16, 24 and 32 with the first cut and with the present cell, and the fallback state is collapsed (s at 17 mV). A transient from the collapsed state ends live (tail 4.86 nA, VDS 15 mV), and a nodeset of every cell node from that state converges, so a live DC solution exists. Nodesets of a subset of nodes, rshunt, KLU, gmin and more stepping did not help. The step and stability benches therefore give no figure at code 16 there.
+- **Input sweeps to the rails (open).** With ``rshunt=1e13`` the two sweeps at code 1023 (tt) fall back at 5 points instead of 88, and the three wrong-sign points are exactly those fallbacks. At code 16 most points still fall back (72 in two outward sweeps, 14 minutes). The sweeps run outside CI (``make overload``).
+- **R_X costs offset (open).** With 1 mV between the TIA's a and s inputs, the input offset of one cell rises from 24.4 to 51.4 mV at code 16 and from 0.53 to 1.07 mV at code 1023 (tt), so R_X doubles the TIA's share of the offset budget. The offset rows at 30 samples decide whether this holds.
 - **VDS offset of about 3 mV (open).** At code 16 VDS is 8.2 mV against 4.5 mV from R I_B, so Gm is 30 % high there and the I0 generator, which works from R I_B, gives 3.3 nA where the real VDS needs 5.7 nA. The pair's overdrive is then too low, and the range falls from 453 mV at code 1023 to 271 mV at code 16 (``dmr`` bench, tt). The likely causes are the TIA's finite gain at low current and the unequal drain voltages of the TIA mirror (M2AD at 0.6 V against M2A at 2.5 V). A cascode on M2A is the next step, then the Wilson current retuned for the narrower pair.
 
 Whole filter
@@ -65,4 +70,10 @@ Whole filter
 - **Noise part names with spaces.** ngspice names some resistor noise parts with spaces ("... 1/f noise"), which the noise ranking script first rejected as unparsed lines. It now reads names up to the last ``=``.
 - **Power-up transient stopped during the supply ramp.** With VDD, VDDD, IREF and VCM ramped together from 0 V in 100 us, the transient stopped on "timestep too small" at 23 to 49 us, with VDD between 0.45 and 1.3 V, whatever the solver (KLU or Sparse), rshunt, gmin, abstol, reltol, maxord or integration method. ngspice named node iref or the bench's clamp diode, but the nodes that moved in the last steps were inner nodes of pair and DAC-select stacks, and without the three cells the same ramp ran clean. The default truncation tolerance takes steps in this region, where every device is in weak inversion, that Newton then cannot follow. With ``trtol=1`` and a 2 us maximum step the ramp runs, and the power-up benches use both.
 - **Count transient from a code 0 operating point.** The logic's outputs read as code 0 at the operating point, where the cells carry no current and Newton fails, and the fallback state then stopped the count at 0.67 ms. The count benches now start at power-up from 0 V with ``uic``, so the count runs after READY on a live circuit.
-- **Cause of the stop at 8.6 ms (first cut).** The review's power-up runs stopped at 8.61 to 8.64 ms, when the slow gate line first let the tails flow. The review's runs with the gate line held showed G1 (INP at VIN, INN at VOUT near 0 V) in a limit cycle near 140 kHz at that moment, and the nodes that jumped in the last steps were the inner nodes of the M3 to M6Q stacks in G2 and GQ as those cells woke. We take the cause to be that overload oscillation of the VDS loop together with floating stack nodes, because with R_X and the drain clamps the one-input-at-VSS step settles, and with the X and Y preset no cell is overloaded at power-up any more.
+- **Cause of the stop at 8.6 ms (first cut).** The review's power-up runs stopped at 8.61 to 8.64 ms, when the slow gate line first let the tails flow and the cells woke up. Its runs with the gate line held showed G1 (INP at VIN, INN at VOUT near 0 V) in the VDS loop's limit cycle near 140 kHz at that moment, and the nodes that jumped in the last steps were the floating inner nodes of the M3 to M6Q stacks in G2 and GQ. We take the cause to be that overload oscillation on floating stack nodes, together with the step control of the last item: the first cut was not rerun with its slow gate line to separate the two. With the gate-line loop, R_X, the clamps, the X and Y preset and ``trtol=1`` with a 2 us step, the power-up of the whole filter at code 1023 runs to 20 ms at tt with no stop (``make powerup``): every VDS is within 5 % of its solved value 0.63 ms after VDD at 90 %, every ITUNE within 2 % at 0.63 ms, READY rises at 0.56 ms, and the release moves X and Y by 0.2 mV at most.
+- **Noise over the limit (open).** At code 1023 and tt the output noise is 423 uV from 1 to 100 Hz. The largest shares are G2's fold-mirror devices M9 and M10 (three 0.3u by 10u segments, about 100 uV each, mostly flicker) and the TIA mirror diodes M2AD and M2BD (about 90 uV each).
+- **Power-up ramp still stops at some codes and corners (open).** With ``trtol=1`` and a 2 us step the power-up at code 1023 runs at tt, but in the sign-off run of a clean clone the code 16 power-up at tt stopped at 49 us and the count transient at ff_0c_3v6 at 41 us, both on "timestep too small" while VDD passed 1.2 to 1.3 V, where the level shifters' latches resolve. The start-up row and the function row at ff_0c_3v6 therefore have no figure there.
+- **Operating points at the other corners (open).** In the same run the operating point at code 1023 fell back at ss_70c_3v0, and the DC path to code 16 at ss_0c_3v0 did not finish within the bench's 20 minutes, so f0_top and f0_bottom have figures at tt (99.5 and 2.05 Hz) and ff_0c_3v6 (185.7 and 3.64 Hz) only. The path of 50 points to code 411 for the THD code fell back at three points at tt. A path of 200 points reached it cleanly, but the Sparse operating point seeded from it still fell back once.
+- **Offset under mismatch (open).** With 30 fixed-seed samples at tt, single samples reach -78 mV at the 40 Hz code and 96 mV at the 4 Hz code, and several samples leave the filter outside its live window (VOUT more than 100 mV from VIN), so the offset rows are far from 60 mV at 3 sigma. 25 of the 30 samples gave no value, most of them because their DC path had not finished after 20 minutes. R_X (above) and the 400 um2 TIA inputs are the first suspects.
+- **Trim at tt (open).** ``make trim`` counted 327 at code 1023 and 7331 at code 42 and put 4 Hz at code 39, where .ac gives 4.21 Hz, 5.2 % high against 4 %. The count reads the corner low by 2.2 % at code 512 (function bench) and by about 4 % near code 40, so the error of the test-mode measurement grows towards low codes. The DC path to the 10 Hz code then fell back at 23 of its 50 points, so 10 and 40 Hz have no figure.
+

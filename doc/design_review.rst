@@ -61,7 +61,7 @@ The plan was read by reviewers who had no part in it and who were given only the
      - HOLD had no length. After a step from code 1023 to the 4 Hz code the tuning mirrors are still settling when ramp 1 starts, so the second count can be half its value with ERR low.
      - serious
      - HOLD_CYCLES is set from a simulated 1023 to 4 Hz code step. The trim bench writes the second code inside the transient of the second count, 100 us before START, so only the product's own HOLD covers the settling.
-     - ``trim`` row, not met yet. HOLD_CYCLES is still the first estimate of 500 (5 ms), listed as ``hold_length`` in ``signoff/pending``.
+     - ``make hold``: after a step from code 1023 to 44 at tt, ITUNE and G2's VDS and tail settle to 0.2 % in 3.1 ms, so HOLD_CYCLES stays at 500 (5 ms). The ``trim`` bench (``make trim``, outside CI) runs the second count with that HOLD.
    * - C2
      - A registered HOLD stays high when CLK never runs, so the filter output stays clamped to VCM in the product.
      - serious
@@ -71,7 +71,7 @@ The plan was read by reviewers who had no part in it and who were given only the
      - The startup row compared VDS with its own final value, so a tail generator stuck at zero current passed.
      - serious
      - VDS and I0 of every cell must come within 5 % of a live operating point found apart from the ramp.
-     - ``startup`` row (``benches/startup.sp`` takes its reference from an operating point at full supply, prints ``live`` and reports 1 s when any tail or VDS is dead). Not met yet.
+     - ``startup`` row (``benches/startup.py`` takes its reference from a solved operating point at full supply, refuses a dead one, and requires VDS of every cell within 5 % of it).
    * - C4
      - A 1.5 mV threshold mismatch between M21 and M22 halves the tail at code 16 and the range with it, and no run has mismatch on the range.
      - serious
