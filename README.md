@@ -28,7 +28,7 @@ bias_gen drives the DAC gate line (about 0.2 nF) with an nMOS follower whose gat
 
 ## Status and results
 
-The whole filter is live at tt with its logic: its operating point converges, it powers up from 0 V, and the test-mode count agrees with the .ac corner. Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. Rows not met stand in `signoff/pending` with their reasons.
+The whole filter is live at tt with its logic: its operating point converges at codes 1023 and 16, it powers up from 0 V at code 1023, and the test-mode count at code 512 agrees with the .ac corner within 2.2 %. The power-up at code 16 still stops, and most rows have no figure yet at the slow and fast corners. Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. Rows not met stand in `signoff/pending` with their reasons.
 
 All figures below come from the schematic, from one run of `.ci/run` in a clean clone of commit 292c610 (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt), unless a make target is named. Rows marked project are the project's own; the others are the specification's. "No figure" means that the bench refused the run because an operating point fell back, a transient stopped or the bench ran out of time, and the design notes give the cause.
 
