@@ -56,7 +56,7 @@ def test_path_the_other_way_round():
 
 
 def test_raw_reading_and_nodesets():
-    table = code_path.read_ascii_raw(CASES / "divider.raw")
+    table = code_path.read_ascii_raw(CASES / "divider_sweep.txt")
     assert table["v(x1.n)"] == [0.0, 0.25, 0.5]
     lines = code_path.nodesets(table, prefix="v(x1.")
     assert lines == ".nodeset v(x1.n)=0.5"
@@ -66,7 +66,7 @@ def test_raw_reading_and_nodesets():
 
 
 def test_garbled_raw_fails(tmp_path):
-    text = (CASES / "divider.raw").read_text()
+    text = (CASES / "divider_sweep.txt").read_text()
     short = tmp_path / "short.raw"
     short.write_text(text.rsplit("5.000000000000000e-01", 1)[0])
     with pytest.raises(ValueError):
