@@ -78,13 +78,18 @@ def corner(folder, fields, code, name, start, stop, nodesets=""):
     return found[f"f0_{name}_hz"], found[f"q_{name}"]
 
 
-def path_nodesets(folder, fields, first, last, step=PATH_STEP):
-    """Node voltages at the end of a DC path between two codes, as .nodeset lines."""
+def path_table(folder, fields, first, last, step=PATH_STEP):
+    """Every variable of a DC path between two codes, each point a solved operating point."""
     raw = folder / f"ac_path_{last}.raw"
     deck = PATH_DECK.format(first=first, last=last, board=BOARD.format(**fields),
                             selects=code_path.select_sources([first, last]), step=step, raw=raw.name, **fields)
     spice_run.run(folder, f"ac_path_{last}", deck)
-    return code_path.nodesets(code_path.read_ascii_raw(raw))
+    return code_path.read_ascii_raw(raw)
+
+
+def path_nodesets(folder, fields, first, last, step=PATH_STEP):
+    """Node voltages at the end of a DC path between two codes, as .nodeset lines."""
+    return code_path.nodesets(path_table(folder, fields, first, last, step))
 
 
 def main():

@@ -100,14 +100,14 @@ def measure_count(folder, fields, name, code, stop_ms, new_code=None, change_us=
     return count
 
 
-def ac_corners(folder, fields, name, codes):
+def ac_corners(folder, fields, name, codes, step=ac.PATH_STEP):
     """-3 dB corner of VOUT/VIN at each code, from .ac at a solved operating point.
 
     Every code other than the top one starts from the nodes of a DC path from code 1023.
     """
     corners = []
     for code in codes:
-        seeds = "" if code == ac.TOP else ac.path_nodesets(folder, fields, ac.TOP, code) + "\n.option sparse"
+        seeds = "" if code == ac.TOP else ac.path_nodesets(folder, fields, ac.TOP, code, step) + "\n.option sparse"
         corners.append(ac.corner(folder, fields, code, f"{name}_{code}", 0.1 if code > 200 else 0.01,
                                  2e3 if code > 200 else 200, nodesets=seeds)[0])
     return corners

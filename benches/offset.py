@@ -1,58 +1,89 @@
 #!/usr/bin/env python3
-"""Untrimmed input offset at the 40 Hz and 4 Hz codes of the typical corner, one mismatch sample a run."""
+"""Untrimmed input offset at the 40 Hz and 4 Hz codes of the typical corner, one mismatch sample a run.
+
+Each offset is read from a transient that powers up at code 1023 and then writes the two codes,
+after 5 / (zeta omega0) at each, because under mismatch the DC operating point at code 1023 often
+did not converge.
+"""
+import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ac  # noqa: E402
-import code_path  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
+import settling  # noqa: E402
 import spice_run  # noqa: E402
+import startup  # noqa: E402
 
-CODES = (1023, 440, 44)     # the 40 Hz and 4 Hz codes of the typical corner, reached from the top
-POINTS = 50                 # sweep points between two codes
+ZETA = 1 / math.sqrt(2)
+# code, its corner in Hz at tt, time written in ms, label; the filter is at code 1023 from the ramp
+STEPS = ((440, 40, 3, "40hz"), (44, 4, None, "4hz"))
+WINDOW_MS = 10          # the offset is VOUT - VIN averaged over the last 10 ms before the next write
+DRIFT_LIMIT_MV = 1      # mean of the window's second half against its first
+MAX_STEP = "200u"       # the ramp ran clean at tt with this step; the records are slow
 
-# The filter has unity gain at DC, so VOUT - VIN is the input-referred offset. Each sweep point is
-# a solved operating point that starts from the one before it.
-DECK = """anntune offset along a DC path through codes {codes}
+DECK = """anntune offset along a transient through codes 1023, 440 and 44
 {board}
-{selects}
-Vpath vpath 0 0
+* The ramp passes through weak inversion everywhere, where the default truncation tolerance takes
+* steps that Newton cannot follow.
+.option trtol=1
 
 .control
 set num_threads=1
-save v(vout) v(vin) @n.xdut.xg1.xm29.nsg13_hv_nmos[ids] @n.xdut.xgq.xm29.nsg13_hv_nmos[ids] @n.xdut.xg2.xm29.nsg13_hv_nmos[ids]
-dc vpath 0 {last} {step}
-let tails = (@n.xdut.xg1.xm29.nsg13_hv_nmos[ids] gt 0.1n) * (@n.xdut.xgq.xm29.nsg13_hv_nmos[ids] gt 0.1n)
-let alive = tails * (@n.xdut.xg2.xm29.nsg13_hv_nmos[ids] gt 0.1n) * (abs(v(vout) - v(vin)) lt 0.1)
-let vos = (v(vout) - v(vin)) * 1e3
-{prints}
+set wr_singlescale
+set wr_vecnames
+save {saves}
+tran 20u {stop}m 0 {step} uic
+wrdata offset.txt {saves}
 .endc
 .end
 """
+
+TAILS = [f"@n.xdut.{cell}.xm29.nsg13_hv_nmos[ids]" for cell in startup.CELLS]
+
+
+def schedule():
+    """Write time and read window of each code, in ms: each code is read after 5 / (zeta omega0)."""
+    plan, now = [], None
+    for code, corner_hz, written_ms, label in STEPS:
+        start = written_ms if written_ms is not None else now
+        settle_ms = 5 / (ZETA * 2 * math.pi * corner_hz) * 1e3
+        end = start + settle_ms + WINDOW_MS
+        plan.append((code, label, start, end - WINDOW_MS, end))
+        now = math.ceil(end)
+    return plan
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     fields = spice_run.prepare(folder)
-    names = {440: "40hz", 44: "4hz"}
-    prints = []
-    for index, code in enumerate(CODES[1:], 1):
-        point = index * POINTS
-        prints.append(f"let live_{names[code]} = alive[{point}]")
-        prints.append(f"let vos_{names[code]} = vos[{point}]")
-        prints.append(f'echo "live_{names[code]} = $&live_{names[code]}"')
-        prints.append(f'echo "vos_{names[code]}_mv = $&vos_{names[code]}"')
-    deck = DECK.format(codes=", ".join(map(str, CODES)), board=ac.BOARD.format(**fields),
-                       selects=code_path.select_sources(list(CODES)), last=len(CODES) - 1, step=1 / POINTS,
-                       prints="\n".join(prints), **fields)
-    wanted = [f"{kind}_{name}" for name in names.values() for kind in ("live", "vos")]
-    wanted = [name if name.startswith("live") else name + "_mv" for name in wanted]
-    found = spice_run.read_figures(spice_run.run(folder, "offset_path", deck), wanted)
-    for name in names.values():
-        if found[f"live_{name}"] != 1:
-            raise RuntimeError(f"the filter is not live at the {name} code")
-        print(f"vos_{name}_mv = {found[f'vos_{name}_mv']:.5g}")
+    plan = schedule()
+    writes = [(written_ms, code) for code, _, written_ms, _, _ in plan]
+    board = startup.BOARD.format(supplies=startup.supplies(), code_pins=startup.code_sequence(writes), **fields)
+    saves = " ".join(["v(vout)", "v(vin)"] + TAILS)
+    deck = DECK.format(board=board, saves=saves, stop=plan[-1][4], step=MAX_STEP)
+    spice_run.run(folder, "offset_tran", deck)
+    table = settling.read_table(folder / "offset.txt")
+    time = table["time"]
+    if time[-1] < plan[-1][4] * 1e-3 * (1 - 1e-6):
+        raise RuntimeError(f"the transient ended at {time[-1]:g} s")
+    vos = table["v(vout)"] - table["v(vin)"]
+    for code, label, _, start_ms, end_ms in plan:
+        start, end = start_ms * 1e-3, end_ms * 1e-3
+        for tail in TAILS:
+            mean_tail = settling.window_mean(time, table[tail], start, end)
+            if mean_tail < 0.1e-9:
+                raise RuntimeError(f"code {code}: {tail} carries {mean_tail:g} A on average, the filter is not live")
+        offset = settling.window_mean(time, vos, start, end)
+        drift = settling.window_drift(time, vos, start, end)
+        # Every settled sample with live tails is counted, however large: samples at tt settled
+        # 0.3 V from VIN, and one with VOUT at the rail, and those are offsets of the circuit.
+        if abs(drift) > DRIFT_LIMIT_MV * 1e-3:
+            raise RuntimeError(f"code {code}: VOUT - VIN is {offset * 1e3:.4g} mV and still moved {drift * 1e3:.3g} mV "
+                               f"over the window, so it has not settled")
+        print(f"vos_{label}_mv = {offset * 1e3:.5g}")
+        print(f"drift_{label}_mv = {drift * 1e3:.4g}")
     return 0
 
 

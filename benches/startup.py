@@ -24,6 +24,9 @@ HOLD_INPUT_MS = 1      # VIN held at a rail while the supply and the bias come u
 VDS_BAND = 0.05
 ITUNE_BAND = 0.02
 
+# cases whose VIN is still held at a rail when READY releases X and Y
+HELD_INPUT = ("vin_low", "vin_high")
+
 # code, case: the cases of the start-up plan
 CASES = (
     (1023, "normal"),
@@ -141,6 +144,21 @@ def code_pins(code, write_us, rise_us):
     return "\n".join(lines)
 
 
+def code_sequence(writes, first=1023):
+    """Selects at VDDD levels: code first as VDDD comes up, then each (ms, code) of writes in turn."""
+    lines = []
+    ramp_end = RAMP_START_US + RAMP_US
+    for name, level in selects(first).items():
+        points = [f"0 0 {RAMP_START_US}u 0 {ramp_end}u {{vddd*{level}}}"]
+        for written_ms, code in writes:
+            new = selects(code)[name]
+            points.append(f"{written_ms * 1e3:g}u {{vddd*{level}}} {written_ms * 1e3 + 0.1:g}u {{vddd*{new}}}")
+            level = new
+        lines.append(f"V{name} {name}_source 0 PWL({' '.join(points)})")
+        lines.append(f"R{name} {name}_source {name} 1k")
+    return "\n".join(lines)
+
+
 def board(fields, code, case):
     """The bench around the filter; case None gives steady sources for the operating point."""
     ramp_end = RAMP_START_US + RAMP_US
@@ -246,7 +264,10 @@ def main():
         print(f"ready_{code}_{case}_ms = {result['ready'] * 1e3:.4g}")
         print(f"release_step_{code}_{case}_mv = {result['disturbance'] * 1e3:.4g}")
         for key in worst:
-            worst[key] = max(worst[key], result[key])
+            # With VIN held at a rail past the release, G1 moves X as it should, so that step is
+            # printed for its case but is no disturbance of the preset.
+            if key != "disturbance" or case not in HELD_INPUT:
+                worst[key] = max(worst[key], result[key])
     print(f"settle_ms = {worst['settle'] * 1e3:.4g}")
     print(f"itune_settle_ms = {worst['itune'] * 1e3:.4g}")
     print(f"ready_ms = {worst['ready'] * 1e3:.4g}")

@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""THD of VOUT at 300 mV peak and 10 Hz, with the corner set to the code nearest 40 Hz."""
+"""THD of VOUT at 300 mV peak and 10 Hz, with the corner set to the code nearest 40 Hz.
+
+The sine runs at the end of a transient that powers up at code 1023 and then writes the 40 Hz code,
+because the operating point of that code, seeded from a DC path, fell back.
+"""
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,37 +13,51 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 import ac  # noqa: E402
 import spice_run  # noqa: E402
+import startup  # noqa: E402
 import thd  # noqa: E402
 
 TARGET_HZ = 40
 FREQUENCY = 10
-PATH_STEP = 0.005     # a path of 50 points to code 411 fell back at three of them at tt
+AMPLITUDE = 0.3
+WRITE_MS = 3          # the code nearest 40 Hz, after READY and the VDS loops at code 1023
+# The sine starts 5 / (zeta omega0) at 40 Hz after the write, and the record starts 100 ms later,
+# 3.5 times that settling time again for the sine's own start.
+SINE_MS = WRITE_MS + math.ceil(5 / (2 * math.pi * TARGET_HZ / math.sqrt(2)) * 1e3)
+RECORD_START_MS = SINE_MS + 100
+RECORD_MS = 220       # two whole periods, with the first saved step inside
+DRIFT_MV = 1          # VOUT's mean may move this much from the first period to the second
 
-# The first 200 ms let the 40 Hz corner and the input coupling settle, and two periods are kept.
-SINE_DECK = """anntune distortion at 300 mV peak and 10 Hz, code {code}
-.include {header}
-.include {netlist}
-.include {root}/cells/anntune.sp
-.include {root}/benches/lib/board.inc
-.include {root}/benches/lib/filter_mode.inc
-.option {options}
-.param code={code}
-.include {root}/benches/lib/code.inc
-{nodesets}
-.option sparse
-
-VDD vdd 0 {{vdd}}
-VIN vin_source 0 dc 2.1 sin(2.1 0.3 {frequency})
-RIN vin_source vin 10k
+DECK = """anntune distortion at 300 mV peak and 10 Hz, code {code}
+{board}
+* The ramp passes through weak inversion everywhere, where the default truncation tolerance takes
+* steps that Newton cannot follow.
+.option trtol=1
 
 .control
 set num_threads=1
-{live}
-tran 50u 400m 200m 50u
+save v(vout) {tails}
+tran 20u {stop}m {record}m 50u uic
+let alive = (minimum(@n.xdut.xg1.xm29.nsg13_hv_nmos[ids]) gt 0.1n) * (minimum(@n.xdut.xgq.xm29.nsg13_hv_nmos[ids]) gt 0.1n)
+let alive = alive * (minimum(@n.xdut.xg2.xm29.nsg13_hv_nmos[ids]) gt 0.1n)
+echo "live = $&alive"
 wrdata thd_vout.txt v(vout)
 .endc
 .end
 """
+
+TAILS = " ".join(f"@n.xdut.{cell}.xm29.nsg13_hv_nmos[ids]" for cell in startup.CELLS)
+
+
+def board(fields, code):
+    """The power-up board with the code written at WRITE_MS and the sine added to VIN at SINE_MS."""
+    ramp = f"VINS vin_source 0 {startup.rising('2.1')}"
+    supplies = startup.supplies().replace(
+        ramp, ramp.replace("vin_source", "vin_ramp") +
+        f"\nVSIN vin_source vin_ramp sin(0 {AMPLITUDE} {FREQUENCY} {SINE_MS}m)")
+    if "VSIN" not in supplies:
+        raise RuntimeError("the input source of the power-up board has changed")
+    return startup.BOARD.format(supplies=supplies, code_pins=startup.code_sequence([(WRITE_MS, code)]),
+                                **fields)
 
 
 def main():
@@ -46,24 +65,24 @@ def main():
     fields = spice_run.prepare(folder)
 
     # CODE NEAREST 40 HZ
-    # Gm is close to linear in code, so one proportional step and one correction land on the nearest code.
+    # Gm is close to linear in code (the dac bench's steps), so the code scales from the top corner.
     f_top, _ = ac.corner(folder, fields, ac.TOP, "thd_top", 0.1, 2e3)
     code = min(ac.TOP, round(ac.TOP * TARGET_HZ / f_top))
-    seeds = ac.path_nodesets(folder, fields, ac.TOP, code, PATH_STEP) + "\n.option sparse"
-    f_first, _ = ac.corner(folder, fields, code, "thd_first", 0.1, 2e3, nodesets=seeds)
-    code = min(ac.TOP, round(code * TARGET_HZ / f_first))
-    seeds = ac.path_nodesets(folder, fields, ac.TOP, code, PATH_STEP)
-    corner, _ = ac.corner(folder, fields, code, "thd_code", 0.1, 2e3, nodesets=seeds + "\n.option sparse")
 
     # SINE RECORD
-    deck = SINE_DECK.format(code=code, nodesets=seeds, live=ac.LIVE, frequency=FREQUENCY, **fields)
+    deck = DECK.format(code=code, board=board(fields, code), tails=TAILS, record=RECORD_START_MS,
+                       stop=RECORD_START_MS + RECORD_MS)
     found = spice_run.read_figures(spice_run.run(folder, "thd_sine", deck), ["live"])
     if found["live"] != 1:
-        raise RuntimeError(f"code {code}: the filter is not live at its operating point")
+        raise RuntimeError(f"code {code}: a tail current fell below 0.1 nA during the record")
     time, value = thd.read_wrdata(folder / "thd_vout.txt")
+    drift = thd.period_drift(time, value, FREQUENCY)
+    if abs(drift) > DRIFT_MV * 1e-3:
+        raise RuntimeError(f"code {code}: VOUT's mean moved {drift * 1e3:.3g} mV between the two periods")
     distortion, fundamental = thd.thd_percent(time, value, FREQUENCY)
     print(f"thd_code = {code}")
-    print(f"thd_corner_hz = {corner:.5g}")
+    print(f"thd_top_hz = {f_top:.5g}")
+    print(f"thd_drift_mv = {drift * 1e3:.4g}")
     print(f"thd_fundamental_mv = {fundamental * 1e3:.5g}")
     print(f"thd_pct = {distortion:.5g}")
     return 0

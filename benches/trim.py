@@ -35,7 +35,8 @@ def main():
     # FIT AND TRIMMED CORNERS
     intercept, slope = trim_fit.fit([(trim_fit.CODE_MAX, count_top), (code_second, count_second)])
     codes = [trim_fit.target_code(intercept, slope, target) for target in TARGETS]
-    corners = function.ac_corners(folder, fields, "trim_ac", codes)
+    # A path of 50 points to the 10 Hz code (97) fell back at 23 of them at tt, so these take 200.
+    corners = function.ac_corners(folder, fields, "trim_ac", codes, step=0.005)
     errors = []
     for target, code, corner in zip(TARGETS, codes, corners):
         error = trim_fit.error_pct(corner, target)

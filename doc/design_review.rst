@@ -91,7 +91,7 @@ The plan was read by reviewers who had no part in it and who were given only the
      - Gmin and source stepping fail for the whole filter, and the benches read ngspice's 10 us fallback state (VBN at 0.11 V, gain_dc of -95.6 dB) as the operating point.
      - serious
      - The gate-line loop in bias_gen lets Newton converge at code 1023. Low codes are reached along a DC sweep of the selects from code 1023. Any log with a fallback or a stopped transient is refused.
-     - ``benches/post/converged.py`` as the post of every deck bench, and the same check in every command bench (``benches/spice_run.py``); ``ac``, ``offset`` and ``startup`` take low codes from the DC path.
+     - ``benches/post/converged.py`` as the post of every deck bench, and the same check in every command bench (``benches/spice_run.py``); ``ac`` and ``startup`` take low codes from the DC path, and ``offset`` and ``thd`` from a settled transient from power-up (R15).
    * - R11
      - VBN charged at 54 V/s from the 11 nA branch, so the tuning currents flowed 8 ms after VDD.
      - serious
@@ -100,8 +100,8 @@ The plan was read by reviewers who had no part in it and who were given only the
    * - R12
      - The power-up transient of the whole filter stopped at 8.6 ms.
      - serious
-     - R_X and the drain clamps in gm_cell, the X and Y preset, and ``trtol=1`` with a 2 us step in the power-up decks.
-     - ``make powerup`` (20 ms at tt), result in the design notes.
+     - R_X and the drain clamps in gm_cell, the X and Y preset, and ``trtol=1`` with a 2 us step in the power-up decks. level_up's latch powers up in filter mode, so the four test-mode shifters no longer flip together at VDD = 1.3 V.
+     - ``make powerup`` (20 ms at tt), result in the design notes; ``startup`` bench (five of its six cases ran to their end at tt; the sixth, with the code written late, was cut by the old 25-minute time-out).
    * - R13
      - A self-holding dead state of the VDS loop with one input far out.
      - serious
@@ -115,8 +115,8 @@ The plan was read by reviewers who had no part in it and who were given only the
    * - R15
      - A transient op that covers only the start-up leaves the offset unsettled.
      - serious
-     - Offsets come from solved DC points only.
-     - ``offset`` bench (points of a DC sweep) and the fallback check of R10.
+     - Offsets are read after 5 / (zeta omega0) at each code, from a transient that powers up at code 1023 and then writes the 40 Hz and 4 Hz codes, with the drift over the reading window printed and held under 1 mV. On the first mismatch sample at tt this gives -3.42 and 12.94 mV where solved DC points gave -3.40 and 13.05 mV.
+     - ``offset`` bench (30 samples at tt), which prints ``drift_40hz_mv`` and ``drift_4hz_mv`` and gives no value for a sample still moving.
    * - R16
      - M3 and M4 cannot both keep conducting with one input far out.
      - serious

@@ -69,3 +69,21 @@ def test_read_table(tmp_path):
         settling.read_table(short)
     with pytest.raises(OSError):
         settling.read_table(tmp_path / "missing.txt")
+
+
+def test_window_mean_and_drift_of_a_ramp():
+    time = np.r_[np.linspace(0.0, 1.0, 11), np.linspace(1.001, 2.0, 1000)]
+    value = 3.0 + 2.0 * time
+    # the mean of the ramp over [0.5, 1.5] is its middle value, whatever the uneven steps
+    assert settling.window_mean(time, value, 0.5, 1.5) == pytest.approx(5.0, rel=1e-3)
+    # halves of 0.5 s apart differ by 2 x 0.5 = 1, with the sign of the slope
+    assert settling.window_drift(time, value, 0.5, 1.5) == pytest.approx(1.0, rel=1e-3)
+    assert settling.window_drift(time, -value, 0.5, 1.5) == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_window_outside_the_record_fails():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError):
+        settling.window_mean(time, time, 0.5, 1.5)
+    with pytest.raises(ValueError):
+        settling.window_mean(time, time, 0.6, 0.4)

@@ -82,3 +82,17 @@ def test_time_going_backwards_fails(tmp_path):
     write_wave(tmp_path / "thd_vout.txt", time[::-1], value)
     with pytest.raises(ValueError):
         thd.read_wrdata(tmp_path / "thd_vout.txt")
+
+
+def test_drift_of_a_rising_mean_has_its_sign_and_size():
+    time, value = sine()
+    # 10 mV/s of drift moves the mean by 1 mV from one 0.1 s period to the next
+    assert thd.period_drift(time, value + 0.01 * time, 10.0) == pytest.approx(1e-3, rel=0.02)
+    assert thd.period_drift(time, value - 0.01 * time, 10.0) == pytest.approx(-1e-3, rel=0.02)
+    assert abs(thd.period_drift(time, value, 10.0)) < 1e-5
+
+
+def test_drift_needs_two_periods():
+    time, value = sine(span=0.15, points=3000)
+    with pytest.raises(ValueError):
+        thd.period_drift(time, value, 10.0)

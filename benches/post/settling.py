@@ -59,3 +59,17 @@ def value_at(time, value, when):
 def step_across(time, value, when, before, after):
     """Change of value from 'before' seconds ahead of 'when' to 'after' seconds past it."""
     return value_at(time, value, when + after) - value_at(time, value, when - before)
+
+
+def window_mean(time, value, start, stop, points=200):
+    """Mean of value over [start, stop], on a uniform grid so that uneven time steps weigh nothing."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is not inside the record")
+    grid = start + (stop - start) * (np.arange(points) + 0.5) / points
+    return float(np.interp(grid, time, value).mean())
+
+
+def window_drift(time, value, start, stop):
+    """Mean over the second half of [start, stop] minus the mean over its first half."""
+    middle = 0.5 * (start + stop)
+    return window_mean(time, value, middle, stop) - window_mean(time, value, start, middle)

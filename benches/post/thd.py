@@ -48,6 +48,19 @@ def thd_percent(time, value, frequency, harmonics=9, points_per_period=256):
     return 100.0 * np.sqrt(np.sum(distortion ** 2)) / fundamental, fundamental
 
 
+
+def period_drift(time, value, frequency, points_per_period=256):
+    """Mean over the last whole period minus the mean over the one before it."""
+    period = 1.0 / frequency
+    if time[-1] - time[0] < 2 * period * (1 - 1e-9):
+        raise ValueError("record shorter than two periods")
+    means = []
+    for end in (time[-1] - period, time[-1]):
+        grid = end - period + np.arange(points_per_period) * (period / points_per_period)
+        means.append(np.interp(grid, time, value).mean())
+    return means[1] - means[0]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--file", default="thd_vout.txt")
