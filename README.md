@@ -30,19 +30,20 @@ bias_gen drives the DAC gate line (about 0.2 nF) with an nMOS follower whose gat
 
 The whole filter is live at tt with its logic: its operating point converges at codes 1023 and 16, it powers up from 0 V at code 1023, and the test-mode count at code 512 agrees with the .ac corner within 2.2 %. The power-up at code 16 still stops, and most rows have no figure yet at the slow and fast corners. Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. Rows not met stand in `signoff/pending` with their reasons.
 
-All figures below come from the schematic, from one run of `.ci/run` in a clean clone of commit 292c610 (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt), unless a make target is named. Rows marked project are the project's own; the others are the specification's. "No figure" means that the bench refused the run because an operating point fell back, a transient stopped or the bench ran out of time, and the design notes give the cause.
+All figures below come from the schematic, from one run of `.ci/run` in a clean clone of commit 6de47ac (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt; 60 minutes on 8 cores, SIGNOFF OPEN, exit 0), unless a make target is named.
 
 | Row | Limit | tt | ss_0c_3v0 | ss_70c_3v0 | ff_0c_3v6 | Status |
 |---|---|---|---|---|---|---|
 | function_tt (count at code 512 against .ac) | 3 % max | 2.22 | | | | met |
-| function | 3 % max | 2.22 | 2.36 | no figure | no figure | open |
+| function | 3 % max | 2.22 | 2.36 | no figure (time-out) | 2.53 | open |
 | f0_top (code 1023) | 40 Hz min | 99.5 | no figure | no figure | 185.7 | open |
 | f0_bottom (code 16) | 4 Hz max | 2.05 | no figure | no figure | 3.64 | open |
 | supply (code 1023) | 8 uA max | 5.42 | | | | met |
+| thd (code 411) | 1 % max | 0.240 | | | | met |
 | noise (code 1023) | 300 uV max | 423 | | | | not met |
-| offset_4hz, offset_40hz (30 samples) | 60 mV max, 3 sigma | no figure (samples reach 96 and -78 mV) | | | | open |
-| thd | 1 % max | no figure | | | | open |
-| startup | 10 ms max | 0.63 at code 1023, no figure at code 16 | no figure | no figure | no figure | open |
+| offset_40hz (30 samples) | 60 mV max, 3 sigma | sigma 96 mV over 25 samples, 5 without value | | | | not met |
+| offset_4hz (30 samples) | 60 mV max, 3 sigma | sigma 459 mV over 25 samples, 5 without value | | | | not met |
+| startup | 10 ms max | 9.51 | no figure (time-out) | no figure (time-out) | 7.12 | open |
 | stability (gm_cell) | 45 deg min | 59.0 | 61.0 | 58.0 | no figure | open |
 | step_ring (gm_cell, project) | 5 mV max | 1.44 | 1.93 | 1.78 | no figure | open |
 | itune_settle (bias_gen, project) | 2 ms max | 0.57 | 0.84 | 0.87 | 0.59 | met |
@@ -51,13 +52,15 @@ All figures below come from the schematic, from one run of `.ci/run` in a clean 
 | dac_monotonic (tune_dac, project) | 0 steps | 0 | 0 | 0 | 0 | met |
 | cmr (gm_cell, stretch) | 1.4 V max | no figure | no figure | no figure | 1.24 | stretch, gates nothing |
 | dmr, dmr_spread (gm_cell) | 400 mV min, 25 % max | outside CI (`make dmr`), no figure | | | | open |
-| trim | 4 % max | outside CI (`make trim`) | | | | open |
+| trim | 4 % max | 5.2 at 4 Hz, 3.2 at 10 Hz, none at 40 Hz (`make trim`) | | | | not met |
 | model, logic and flow rows | | | | | | not built yet |
+
+The stability and step_ring figures at tt, ss_0c_3v0 and ss_70c_3v0 were read from that run's logs (58.95, 61.04 and 57.96 deg; 1.44, 1.93 and 1.78 mV).
 
 Other figures at tt:
 - Power-up of the whole filter to 20 ms at code 1023 (`make powerup`): every VDS within 5 % of its solved value 0.63 ms after VDD at 90 %, every ITUNE within 2 % at 0.63 ms, READY at 0.56 ms, X and Y moved by 0.2 mV at the release.
 - Settling after a code step from 1023 to 44 (`make hold`): 0.2 % in 3.1 ms, so HOLD stays at 500 cycles (5 ms).
-- The trim at tt (`make trim`) counted 327 at code 1023 (97.3 Hz against 99.5 Hz from .ac) and 7331 at code 42, and put 4 Hz at code 39, where .ac gives 4.21 Hz (5.2 % high, against 4 %). It then stopped because the DC path to the 10 Hz code fell back, so the 10 and 40 Hz points have no figure.
+- The trim at tt (`make trim`, commit 6de47ac) counted 327 at code 1023 (97.3 Hz against 99.5 Hz from .ac) and 7331 at code 42, and put 4 Hz at code 39, where .ac gives 4.21 Hz (5.2 % high, against 4 %), and 10 Hz at code 97 (9.68 Hz, 3.2 % low). The DC path to the 40 Hz code (398) fell back at 5 of its 200 points, so 40 Hz has no figure.
 - READY rises at 9.7 LSB of ITUNE1 and falls at 2.5 LSB, and the gate-line loop crosses over at 4.4 kHz with 70 degrees (scratch decks of bias_gen; not a bench).
 - One gm_cell draws 1.67 uA at code 1023 (scratch operating point), and tune_dac with bias_gen 0.52 uA (dac bench).
 
@@ -65,7 +68,7 @@ Other figures at tt:
 
 The project needs `signoff`, the machine's sign-off command, and is judged by it alone: `signoff run signoff/anntune.toml` runs every bench at the four corners of `signoff/anntune.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Every bench takes its operating point from a converged DC solution, and a run whose ngspice log shows a fallback ("Transient op started") or a stopped transient is refused. Codes below 1023 are reached along a DC sweep of the DAC selects from the solved point at code 1023 (`benches/code_path.py`). Transients that include power-up start from all nodes at 0 V.
+Every bench takes its operating point from a converged DC solution or from the settled end of a transient, and a run whose ngspice log shows a fallback ("Transient op started") or a stopped transient is refused. The ac, function and startup benches reach codes below 1023 along a DC sweep of the DAC selects from the solved point at code 1023 (`benches/code_path.py`). The offset and thd benches power up from 0 V at code 1023, write their codes, and read after 5 / (zeta omega0) at each code with VOUT's drift printed, because under mismatch the DC point did not converge and a seeded point at the 40 Hz code fell back. Transients that include power-up start from all nodes at 0 V.
 
 Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (for the logic in ngspice's d_cosim and for the RTL tests), Python 3 with NumPy and pytest.
 
@@ -81,4 +84,4 @@ Pass the tests (measurement scripts and the RTL):
 
 Both install the Python packages they import (`requirements.txt`) on first use. `make bench BENCH=ac CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. Longer records run outside CI: `make powerup` (20 ms power-up at tt), `make hold` (settling after a code step, which sets HOLD_CYCLES) and `make overload` (gm_cell input sweeps to both rails). `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
 
-That `.ci/run` took 125 minutes on 8 cores while other simulations shared the machine, with the dmr bench still in it, and ended SIGNOFF FAIL because `signoff/pending` did not yet list every row that failed. The pending list was then rewritten from its report, dmr moved outside CI, and the benches whose rows are open got shorter time-outs (offset 5, start-up 25, function 30 and cmr 10 minutes), so a run alone should take about 75 minutes on 8 cores. That figure is an estimate and was not run, and on 2 cores the run would exceed CI's 120 minutes.
+That `.ci/run` took 60 minutes on 8 cores, with a `make trim` run sharing the machine. On 2 cores it would exceed CI's 120 minutes.
