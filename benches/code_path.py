@@ -66,4 +66,3 @@ def nodesets(table, point=-1, prefix="v(xdut."):
     if not lines:
         raise ValueError("no node voltages")
     return "\n".join(lines)
-

@@ -78,7 +78,7 @@ def main():
         offset = settling.window_mean(time, vos, start, end)
         drift = settling.window_drift(time, vos, start, end)
         # Every settled sample with live tails is counted, however large: samples at tt settled
-        # 0.3 V from VIN, and one with VOUT at the rail, and those are offsets of the circuit.
+        # up to 0.7 V from VIN, some with VOUT at the rail, and those are offsets of the circuit.
         if abs(drift) > DRIFT_LIMIT_MV * 1e-3:
             raise RuntimeError(f"code {code}: VOUT - VIN is {offset * 1e3:.4g} mV and still moved {drift * 1e3:.3g} mV "
                                f"over the window, so it has not settled")

@@ -73,7 +73,7 @@ Whole filter
 - **Cause of the stop at 8.6 ms (first cut).** The review's power-up runs stopped at 8.61 to 8.64 ms, when the slow gate line first let the tails flow and the cells woke up. Its runs with the gate line held showed G1 (INP at VIN, INN at VOUT near 0 V) in the VDS loop's limit cycle near 140 kHz at that moment, and the nodes that jumped in the last steps were the floating inner nodes of the M3 to M6Q stacks in G2 and GQ. We take the cause to be that overload oscillation on floating stack nodes, together with the step control of the last item: the first cut was not rerun with its slow gate line to separate the two. With the gate-line loop, R_X, the clamps, the X and Y preset and ``trtol=1`` with a 2 us step, the power-up of the whole filter at code 1023 runs to 20 ms at tt with no stop (``make powerup``): every VDS is within 5 % of its solved value 0.63 ms after VDD at 90 %, every ITUNE within 2 % at 0.63 ms, READY rises at 0.56 ms, and the release moves X and Y by 0.2 mV at most.
 - **Noise over the limit (open).** At code 1023 and tt the output noise is 423 uV from 1 to 100 Hz. The largest shares are G2's fold-mirror devices M9 and M10 (three 0.3u by 10u segments, about 100 uV each, mostly flicker) and the TIA mirror diodes M2AD and M2BD (about 90 uV each).
 - **Level shifters that powered up in test mode.** In the sign-off run of a clean clone the code 16 power-up at tt stopped at 49 us and the count transient at ff_0c_3v6 at 41 us, both on "timestep too small" while VDD passed 1.2 to 1.3 V. A rerun of the code 16 power-up that saved every node (and happened to pass) showed the cause between 48.6 and 50.5 us: TMH, PHH, HOLDH and CENH fell from 1.27 V to 0 and their complements rose, all four at once. level_up's latch had come up in whichever state its two equal pMOS loads gave, here with the switches in test mode, and all four flipped together once VDDD reached the threshold of the input devices, switching G2's inputs, the ramp reset and the comparator at VDD = 1.3 V. XMP1 is now four times XMP2 and NB carries 10 fF, so the latch powers up with OUT low: in the rerun with the fix NA is at 1.0 V and NB at 0.26 V when VDD passes 1.0 V, the outputs never leave filter mode, and the code 16 power-up runs to 12 ms (``signoff sim signoff/anntune.toml startup --corner tt``: VDS settled 7.9 ms after VDD at 90 %, READY at 0.72 ms). The cases with VDDD 2 ms late and with VIN held at VSS ran to their end in the same run; their latch states were not saved. A scratch deck of level_up alone at the four corners, at each corner's VDD and VDDD, switched both ways within 0.3 us and, with VDDD absent, powered up with OUT at 0 V (OUTB only partly high, 0.8 to 2.2 V, until VDDD comes).
-- **Operating points at the other corners (open).** In the same run the operating point at code 1023 fell back at ss_70c_3v0, and the DC path to code 16 at ss_0c_3v0 did not finish within the bench's 20 minutes, so f0_top and f0_bottom have figures at tt (99.5 and 2.05 Hz) and ff_0c_3v6 (185.7 and 3.64 Hz) only.
+- **Operating points at the other corners (open).** In the clean-clone CI run of commit 6de47ac the operating point at code 1023 fell back at ss_70c_3v0 (ac bench), and at ss_0c_3v0 the ac bench did not finish within its 20 minutes, so f0_top and f0_bottom have figures at tt (99.5 and 2.05 Hz) and ff_0c_3v6 (185.7 and 3.64 Hz) only. In the same run the startup bench did not finish within 40 minutes at either ss corner, both held in the DC path to the code 16 reference operating point.
 - **Seeded operating points of middle codes.** The THD code (411 at tt) was first reached along a DC path from code 1023 whose last point seeded a Sparse operating point. The path of 50 points fell back at three points; one of 200 points ran clean once and fell back at two points after the level shifter change. The seeded operating point fell back every time, with each of these tried at tt: nodesets on every node (ngspice ignores nodesets on the devices' internal nodes), ``itl1=1000``, a 2 ns ``uic`` transient first so that the devices start from the path's state, an ``alter`` of the path source to its end value followed by ``op`` in the same session (singular matrix, 16 minutes), and an ``op`` after a 20 ms power-up transient to code 97 with DC values on every source (it did not start from the transient's state, and fell back to a dead point). For the operating point at code 1023, ``noopiter`` and ``gminfactor=100`` left its time at about 68 s. The .ac that ran after the fallback did converge to a live point (40.1 Hz), so a live DC solution exists and Newton does not reach it from the seed. The thd and offset benches now take their points from one transient instead (next item).
 - **Operating points from a settled transient.** The offset bench powers up from 0 V at code 1023 with ``uic``, writes the 40 Hz code at 3 ms and the 4 Hz code at 42 ms, and reads VOUT - VIN over 10 ms after 5 / (zeta omega0) at each code, with the drift of the window's halves printed and held under 1 mV. The thd bench writes its code at 3 ms and starts the sine 29 ms later. A 200 us maximum step runs the whole record with ``trtol=1``: 350 ms of filter in 2.3 minutes at tt. On the first mismatch sample the transient gives -3.42 and 12.94 mV where the DC path gave -3.40 and 13.05 mV. Under mismatch the DC path's operating point at code 1023 had not converged after 20 minutes in 25 of 30 samples, while all 30 transients ran to their end.
 - **Offset under mismatch (open).** Read from settled transients at tt in the clean-clone CI run of commit 6de47ac (30 samples), the offset at the 40 Hz code has a mean of 42 mV and a sigma of 96 mV over 25 samples (-219 to 208 mV), and at the 4 Hz code a mean of 202 mV and a sigma of 459 mV (-714 to 1115 mV, four samples with VOUT at the rail about 1.1 V above VIN). Five samples were still moving by 2.6 to 18 mV in the last 10 ms of the 4 Hz record and gave no value. The limit is 60 mV at 3 sigma. With nominal devices the same transient (a scratch deck) gives -0.14 and -0.21 mV. The sizes point at the output path: M5, M6 and M9, M10 carry 1/28 of the pair's current on 30 um2 and 9 um2 of gate, so their mismatch, divided by a Gm of a few nS, is tens of millivolts at every code. The 4 Hz code's spread is about five times the 40 Hz one, so a part that grows as VDS falls (the TIA offset against VDS, doubled by R_X) adds to it. Neither share has been separated by a run yet.

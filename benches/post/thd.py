@@ -48,7 +48,6 @@ def thd_percent(time, value, frequency, harmonics=9, points_per_period=256):
     return 100.0 * np.sqrt(np.sum(distortion ** 2)) / fundamental, fundamental
 
 
-
 def period_drift(time, value, frequency, points_per_period=256):
     """Mean over the last whole period minus the mean over the one before it."""
     period = 1.0 / frequency

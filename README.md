@@ -28,7 +28,7 @@ bias_gen drives the DAC gate line (about 0.2 nF) with an nMOS follower whose gat
 
 ## Status and results
 
-The whole filter is live at tt with its logic: its operating point converges at codes 1023 and 16, it powers up from 0 V at code 1023, and the test-mode count at code 512 agrees with the .ac corner within 2.2 %. The power-up at code 16 still stops, and most rows have no figure yet at the slow and fast corners. Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. Rows not met stand in `signoff/pending` with their reasons.
+The whole filter is live at tt with its logic: its operating point converges at codes 1023 and 16, it powers up from 0 V at codes 1023 and 16, and the test-mode count at code 512 agrees with the .ac corner within 2.2 %. The power-up at code 16 now runs too, and THD is met at tt. Most whole-filter rows still have no figure at the two slow corners, and the offset is far from its limit. Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. Rows not met stand in `signoff/pending` with their reasons.
 
 All figures below come from the schematic, from one run of `.ci/run` in a clean clone of commit 6de47ac (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt; 60 minutes on 8 cores, SIGNOFF OPEN, exit 0), unless a make target is named.
 
