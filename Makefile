@@ -3,7 +3,7 @@
 CONFIG      := signoff/anntune.toml
 COSIM       := build/cosim/anntune_ctrl_cosim.vvp
 
-.PHONY: all setup build test function signoff bench powerup hold overload trim dmr clean
+.PHONY: all setup build test function signoff bench powerup hold overload trim dmr dmr_mismatch crossings layout layout_plot clean
 
 all: build
 
@@ -17,7 +17,7 @@ $(SETUP): requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: $(SETUP) $(COSIM)
+build: $(SETUP) $(COSIM) $(EXTRACTED)
 
 build/cosim/anntune_ctrl_cosim.vvp: rtl/anntune_ctrl.sv benches/cosim/anntune_ctrl_cosim.sv
 	mkdir -p $(@D)
@@ -48,10 +48,14 @@ trim: build
 hold: build
 	signoff sim benches/long/long.toml hold --corner tt --out build/long/hold
 
-# gm_cell differential range, outside CI while its DC sweeps still fall back
+# gm_cell differential range along one DC path of codes and inputs, outside CI
 DMR_CORNER ?= tt
 dmr: build
-	signoff sim benches/long/long.toml dmr --corner $(DMR_CORNER) --out build/long/dmr_$(DMR_CORNER)
+	signoff sim benches/long/dmr_mismatch.toml dmr --corner $(DMR_CORNER) --out build/long/dmr_$(DMR_CORNER)
+
+# tail path error of gm_cell under mismatch at code 16 and the 4 Hz code, 100 fixed seeds at tt
+dmr_mismatch: build
+	signoff sim benches/long/dmr_mismatch.toml dmr_mismatch --corner tt --out build/long/dmr_mismatch
 
 # gm_cell input sweeps to both rails and a wake-up from the collapsed state, outside CI
 overload: build
@@ -60,6 +64,30 @@ overload: build
 # power-up of the whole filter to 20 ms at tt, outside CI
 powerup: build
 	signoff sim benches/long/long.toml powerup --corner tt --out build/long/powerup
+
+# each block's shortest bench at the supply and temperature crossings, outside CI
+CROSSINGS        := ss_0c_3v0,ff_70c_3v0,ff_0c_3v0_rbcs_cwcs,ss_70c_3v0_rwcs_cbcs
+CROSSING_BENCHES := buffer comparator dac bias_start stability step ac
+crossings: build
+	signoff sim benches/long/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/long/crossings
+
+# gm_cell drawn by the Magic script, then the rhigh layers that Magic does not write
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+GDS        := build/gds/gm_cell.gds
+EXTRACTED  := build/extracted/gm_cell_merged.spice
+
+layout: $(EXTRACTED)
+
+$(GDS): layout/gm_cell.tcl layout/rhigh_layers.py
+	mkdir -p $(@D)
+	GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl > build/gds/gm_cell.log 2>&1
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+# Magic's extraction with its fingers merged, the netlist that the benches simulate
+$(EXTRACTED): $(GDS) cells/gm_cell.sp layout/merge_fingers.py
+	signoff extract layout/extract.toml gm_cell
+	python3 layout/merge_fingers.py build/extracted/gm_cell.spice $@ --schematic cells/gm_cell.sp
 
 clean:
 	rm -rf build

@@ -1,18 +1,37 @@
-gm_cell differential range, Gm at codes 16, 64, 256 and 1023, and the tail current at code 16
+gm_cell differential range, Gm at codes 16, 64, 256 and 1023, and the tail current at codes 16 and 44
 
 VDD vdd 0 {vdd}
 
+* PATH
+* One DC sweep of VPATH walks the whole bench from the operating point at code 1023 and zero
+* input, in steps of 20 mV or 3.5 % of ITUNE, so Newton starts every point from the one before.
+* A sweep that starts at a far input, or a new sweep at each code, is solved from scratch, and
+* there Newton fails with one pair device off and, at ff_0c_3v6, at code 16 even at zero input.
+* At each code the input goes out to +0.8 V, back to zero, out to -0.8 V and back to zero.
+VPATH path 0 0
+BCODE code 0 v = exp(pwl(v(path),
++ 0, 6.93049477, 4, 6.93049477,
++ 5, 5.54517744, 9, 5.54517744,
++ 10, 4.15888308, 14, 4.15888308,
++ 15, 3.78418963,
++ 16, 2.77258872, 20, 2.77258872))
+BDIFF vd 0 v = (1 - tail_only) * pwl(v(path),
++ 0, 0, 1, 0.8, 2, 0, 3, -0.8, 4, 0,
++ 5, 0, 6, 0.8, 7, 0, 8, -0.8, 9, 0,
++ 10, 0, 11, 0.8, 12, 0, 13, -0.8, 14, 0,
++ 16, 0, 17, 0.8, 18, 0, 19, -0.8, 20, 0)
+
 * TUNE AND BIAS MIRRORS
-ITUNE vdd tune_ref 112530p
-XMTD tune_ref tune_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMTO itune tune_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* Bench devices take no mismatch (mm_ok=0), so a sample varies the cell alone.
+BTUNE vdd tune_ref i = 110p * v(code) ; one LSB, 112.53 nA at code 1023
+XMTD tune_ref tune_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u mm_ok=0
+XMTO itune tune_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u mm_ok=0
 IBIAS vdd bias_ref 50n
-XMBD bias_ref bias_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-XMBO ibias bias_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMBD bias_ref bias_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u mm_ok=0
+XMBO ibias bias_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u mm_ok=0
 
 * DIFFERENTIAL INPUT ABOUT VCM
 VCM vcm 0 2.1
-VDIFF vd 0 0
 EP inp_source vcm vd 0 0.5
 EN inn_source vcm vd 0 -0.5
 RP inp_source inp 10k
@@ -23,122 +42,60 @@ VOUTQ outq 0 2.1
 
 * M22 REPLICAS
 * Two bench copies of M22 sit at V0 -/+ 5 mV with the drain voltage of M22. Their current
-* difference over 10 mV is gm22 = beta (V0 - Vtn), so the expected tail current is 2 gm22 VDS.
+* difference over 10 mV is gm22 = beta (V0 - Vtn), so the expected tail current is 2 gm22 VDS,
+* and their mean is I22.
 EREPA ga 0 vol='v(xc.v0) - 5m'
 EREPB gb 0 vol='v(xc.v0) + 5m'
 EDRAIN dr 0 vol='v(xc.d22)'
 VREPA dr da 0
 VREPB dr db 0
-XREPA_1 da ga ra_1 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
-XREPA_2 ra_1 ga ra_2 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
-XREPA_3 ra_2 ga ra_3 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
-XREPA_4 ra_3 ga 0 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
-XREPB_1 db gb rb_1 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
-XREPB_2 rb_1 gb rb_2 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
-XREPB_3 rb_2 gb rb_3 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
-XREPB_4 rb_3 gb 0 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
+XREPA_1 da ga ra_1 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u mm_ok=0
+XREPA_2 ra_1 ga ra_2 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u mm_ok=0
+XREPA_3 ra_2 ga ra_3 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u mm_ok=0
+XREPA_4 ra_3 ga 0 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u mm_ok=0
+XREPB_1 db gb rb_1 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u mm_ok=0
+XREPB_2 rb_1 gb rb_2 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u mm_ok=0
+XREPB_3 rb_2 gb rb_3 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u mm_ok=0
+XREPB_4 rb_3 gb 0 0 sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u mm_ok=0
+
+* TAIL SENSE
+* An extracted netlist renames its devices, so I0 is read from a bench copy of M29 at the gate
+* and drain voltages of M29. The copy has no mismatch of its own, so the mismatch run sets
+* tail_only=1 and reads M29 itself, which exists only in the schematic. That run also holds the
+* input at zero, because the first mismatch sample fell back beyond +0.56 V at code 256.
+.param tail_only=0
+.csparam probe_m29={tail_only}
+ESENSE gs 0 vol='v(xc.t40)'
+EDSENSE ds 0 vol='v(xc.s)'
+VSENSE ds dsense 0
+XSENSE dsense gs 0 0 sg13_hv_nmos w=20u l=4u ng=2 as=8p ad=8p ps=41.6u pd=41.6u mm_ok=0
 
 .control
 set num_threads=1
-save i(vout) i(voutq) v(xc.a) v(xc.s) i(vrepa) i(vrepb) @n.xc.xm29.nsg13_hv_nmos[ids]
+save v(code) v(vd) i(vout) i(voutq) v(xc.a) v(xc.s) i(vrepa) i(vrepb) i(vsense)
+if probe_m29 gt 0.5
+  save @n.xc.xm29.nsg13_hv_nmos[ids]
+end
+dc VPATH 0 20 0.025
 
-* CODE 1023
-alter itune dc = 112530p
-dc VDIFF -0.8 0.8 0.02
-let gm = deriv(i(vout))
-meas dc gm0 find gm at=0
-let limit = 0.9 * gm0
-meas dc neg when gm=limit rise=1
-meas dc pos when gm=limit fall=last
-let range = 500 * (pos - neg - abs(pos + neg))
-let gm_ns = gm0 * 1e9
-let vds_sweep = v(xc.a) - v(xc.s)
-meas dc vds find vds_sweep at=0
-let vds_mv = vds * 1000
-set dmr_1023 = "$&range"
-set gm_1023 = "$&gm_ns"
-set vds_1023 = "$&vds_mv"
-let gmq = deriv(i(voutq))
-meas dc gmq0 find gmq at=0
-let ratio = gmq0 / gm0
-set outq_ratio = "$&ratio"
-
-* CODE 256
-alter itune dc = 28160p
-dc VDIFF -0.8 0.8 0.02
-let gm = deriv(i(vout))
-meas dc gm0 find gm at=0
-let limit = 0.9 * gm0
-meas dc neg when gm=limit rise=1
-meas dc pos when gm=limit fall=last
-let range = 500 * (pos - neg - abs(pos + neg))
-let gm_ns = gm0 * 1e9
-let vds_sweep = v(xc.a) - v(xc.s)
-meas dc vds find vds_sweep at=0
-let vds_mv = vds * 1000
-set dmr_256 = "$&range"
-set gm_256 = "$&gm_ns"
-set vds_256 = "$&vds_mv"
-
-* CODE 64
-alter itune dc = 7040p
-dc VDIFF -0.8 0.8 0.02
-let gm = deriv(i(vout))
-meas dc gm0 find gm at=0
-let limit = 0.9 * gm0
-meas dc neg when gm=limit rise=1
-meas dc pos when gm=limit fall=last
-let range = 500 * (pos - neg - abs(pos + neg))
-let gm_ns = gm0 * 1e9
-let vds_sweep = v(xc.a) - v(xc.s)
-meas dc vds find vds_sweep at=0
-let vds_mv = vds * 1000
-set dmr_64 = "$&range"
-set gm_64 = "$&gm_ns"
-set vds_64 = "$&vds_mv"
-
-* CODE 16
-alter itune dc = 1760p
-dc VDIFF -0.8 0.8 0.02
-let gm = deriv(i(vout))
-meas dc gm0 find gm at=0
-let limit = 0.9 * gm0
-meas dc neg when gm=limit rise=1
-meas dc pos when gm=limit fall=last
-let range = 500 * (pos - neg - abs(pos + neg))
-let gm_ns = gm0 * 1e9
-let vds_sweep = v(xc.a) - v(xc.s)
-meas dc vds find vds_sweep at=0
-let vds_mv = vds * 1000
-set dmr_16 = "$&range"
-set gm_16 = "$&gm_ns"
-set vds_16 = "$&vds_mv"
-meas dc i0 find @n.xc.xm29.nsg13_hv_nmos[ids] at=0
-let gm22 = (i(vrepb) - i(vrepa)) / 10m
-meas dc gm22_0 find gm22 at=0
-let i0_na = i0 * 1e9
-let i0_expected_na = 2 * gm22_0 * vds * 1e9
-set i0_16 = "$&i0_na"
-set i0_16_expected = "$&i0_expected_na"
-
-* SUMMARY
-compose ranges values $dmr_1023 $dmr_256 $dmr_64 $dmr_16
-let dmr_min_mv = vecmin(ranges)
-let dmr_spread_pct = 100 * (vecmax(ranges) - dmr_min_mv) / vecmax(ranges)
-echo "dmr_min_mv = $&dmr_min_mv"
-echo "dmr_spread_pct = $&dmr_spread_pct"
-echo "dmr_1023_mv = $dmr_1023"
-echo "dmr_256_mv = $dmr_256"
-echo "dmr_64_mv = $dmr_64"
-echo "dmr_16_mv = $dmr_16"
-echo "gm_1023_ns = $gm_1023"
-echo "gm_256_ns = $gm_256"
-echo "gm_64_ns = $gm_64"
-echo "gm_16_ns = $gm_16"
-echo "outq_ratio = $outq_ratio"
-echo "vds_1023_mv = $vds_1023"
-echo "vds_16_mv = $vds_16"
-echo "i0_16_na = $i0_16"
-echo "i0_16_expected_na = $i0_16_expected"
+* PATH RECORD
+* benches/post/dmr_range.py reads it and prints the figures.
+let code_value = v(code)
+let vdiff = v(vd)
+let iout = i(vout)
+let ioutq = i(voutq)
+let vds = v(xc.a) - v(xc.s)
+if probe_m29 gt 0.5
+  let i0 = @n.xc.xm29.nsg13_hv_nmos[ids]
+else
+  let i0 = i(vsense)
+end
+let irepa = i(vrepa)
+let irepb = i(vrepb)
+set wr_singlescale
+set wr_vecnames
+wrdata dmr_path.txt code_value vdiff iout ioutq vds i0 irepa irepb
+let points = length(vdiff)
+echo "path_points = $&points"
 .endc
 .end

@@ -185,15 +185,6 @@ XMB3_2 mb3_1 vb1 mb3_2 VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8
 XMB3_3 mb3_2 vb1 mb3_3 VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XMB3_4 mb3_3 vb1 VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
-* WIRE LOADS
-CWA a VSS 10f ; pair and TIA routing
-CWB b VSS 10f
-CWS s VSS 10f
-CWOA oa VSS 10f
-CWOB ob VSS 10f
-CWOUT OUT VSS 5f
-CWOUTQ OUTQ VSS 5f
-
 * COMPENSATION
 XCA oa VDD cap_cmim w=20u l=20u ; 0.6 pF with the M3 gates, dominant pole of the differential loop
 XCB ob VDD cap_cmim w=20u l=20u

@@ -50,10 +50,19 @@ Transconductor
 - **Drain clamps and pull-ups.** With one input at VSS the off side's drain has no load at all. A diode-connected hv nMOS from a and from b to s, with pull-ups of about I_tune/107, puts that drain one threshold above s, so that side's TIA input and its M3 or M4 turn off cleanly. The pull-ups add equal currents to both sides, so they cancel in the output.
 - **Wake-up detector that overshot.** A first detector pulled oa and ob down whenever copies of M3 and M4 carried little current. At code 16 it drove oa to 2.2 V and s to 2.2 V with the pair cut off, and recovery took many milliseconds because s carries 15 pF. A detector whose node switched from rail to rail then broke the operating point at ss_0c_3v0. The detector now works in current mode from s: an nMOS conducts only while s is below about 0.13 V, under the common-mode floor, and its current is mirrored into sinks on oa and ob, so its pull fades as s rises and no node switches.
 - **Code 16 step residue was slow settling.** The 27 to 31 mV p-p that a step left at code 16 after 300 us was a monotonic drift of a, b and s with a time constant of about 1.7 ms at tt, because the pair's excess current on the 15 pF of s is small there. The step bench reads code 16 4 ms after the step.
+- **dmr sweeps solved from scratch.** The first dmr bench ran one DC sweep of the input for each code, and each sweep started at -0.8 V, where Newton had to find a point with one pair device off. At tt 30 points fell back, and at ff_0c_3v6 97. The bench now walks one DC path: from the solved point at code 1023 and zero input it takes the input out to +0.8 V, back, out to -0.8 V and back, then steps the code to 256, 64, 44 and 16 and repeats, so every point starts from the one before. On the schematic at tt it ran clean in 13 s and gave 270.3 mV (454.6 mV at code 1023, 40.5 % spread). Gm is a five-point least-squares slope, because a two-point difference turned about 1 pA of solver noise into 2.3 mV of range. On the extracted cell the same path fell back at 5 points at tt without ``gmin=1e-15`` (between codes 548 and 461, with the input at zero) and at 12 with it before the run was stopped, and a finer code ramp made it worse. The tail error that the bench prints, (I0 - 2 gm22 VDS) / (2 I22), takes VDS from the pair, so it includes the TIA's VDS offset as well as the path error.
 - **No operating point for one cell at ff_0c_3v6 below code 32 (open).** Gmin and source stepping fail at codes 16, 24 and 32 with the first cut and with the present cell, and the fallback state is collapsed (s at 17 mV). A transient from the collapsed state ends live (tail 4.86 nA, VDS 15 mV), and a nodeset of every cell node from that state converges, so a live DC solution exists. Nodesets of a subset of nodes, rshunt, KLU, gmin and more stepping did not help. The step and stability benches therefore give no figure at code 16 there.
 - **Input sweeps to the rails (open).** With ``rshunt=1e13`` the two sweeps at code 1023 (tt) fall back at 5 points instead of 88, and the three wrong-sign points are exactly those fallbacks. At code 16 most points still fall back (72 in two outward sweeps, 14 minutes). The sweeps run outside CI (``make overload``).
 - **R_X costs offset (open).** With 1 mV between the TIA's a and s inputs, the input offset of one cell rises from 24.4 to 51.4 mV at code 16 and from 0.53 to 1.07 mV at code 1023 (tt), so R_X doubles the TIA's share of the offset budget. The offset rows at 30 samples decide whether this holds.
 - **VDS offset of about 3 mV (open).** At code 16 VDS is 8.2 mV against 4.5 mV from R I_B, so Gm is 30 % high there and the I0 generator, which works from R I_B, gives 3.3 nA where the real VDS needs 5.7 nA. The pair's overdrive is then too low, and the range falls from 453 mV at code 1023 to 271 mV at code 16 (``dmr`` bench, tt). The likely causes are the TIA's finite gain at low current and the unequal drain voltages of the TIA mirror (M2AD at 0.6 V against M2A at 2.5 V). A cascode on M2A is the next step, then the Wilson current retuned for the narrower pair.
+
+Layout and extraction
+---------------------
+
+- **Extracted gm_cell with no operating point.** Magic writes every finger as its own transistor, so the flat extraction of gm_cell holds 816 MOS fingers and 3625 coupling capacitors. With it the stability bench spent more than five minutes in dynamic gmin stepping at its first operating point and was stopped. The same netlist without its capacitors solved in 2.8 s, and with only the couplings of 0.1 fF and more (1748 of them, 7696 of 7758 fF) in 5.5 s (scratch op decks, tt). We take the cause to be the sparse solver's pivoting among some 1900 tiny couplings. ``layout/merge_fingers.py`` now merges parallel fingers into one device with ng fingers, sums parallel couplings, leaves out those under 0.1 fF and gives each device its schematic name, so that benches can probe it. The configurations point their ``extracted`` key at its output.
+- **Code 16 fell back on the extracted cell.** With merged fingers the stability bench still fell back to a transient operating point at code 16, with and without the couplings. The same netlist with the schematic's two-segment resistors in place of the drawn 56 um bars converged, and so did the drawn bars with ``gmin=1e-15``. The drawn cell has 171 rhigh bars, each a separate device with junctions to the substrate. We take the cause to be the minimum conductance that ngspice puts at each device's junctions, which over that many bars is comparable to the nanoampere currents of code 16. Both configurations set ``gmin=1e-15``. With it the schematic's ac and stability figures at tt are unchanged (99.546 Hz, 2.055 Hz and 59.05 degrees in both runs), and the extracted cell gives 55.3 degrees (``signoff sim`` of the stability bench at tt with the layout key).
+- **0.86 pF more on the TIA outputs.** The extraction puts 862 fF between oa and VDD and 894 fF between ob and VDD, besides the 0.6 pF of XCA and XCB. A re-extraction with layers removed in turn traced 518 fF to the gate poly of M3, M5 and M5Q outside the channel over the n-well (280 of the 296 fingers are M3's, 0.3 um wide with a gate-contact head at both ends), 243 fF to the gate-contact Metal1 over the well and beside VDD, and under 2 fF to the MIM's own lead. ob's extra 31 fF is its Metal4 trunk, which runs 0.3 um from VDD's trunk for 186 um. The extra load slows the VDS loop (differential crossover at code 1023 from 35.8 to 25.6 kHz) and the least margin at tt falls from 59.0 to 55.3 degrees. Wider M3 fingers or gate contacts at one end would cut it, and the trunk order would make the two sides equal. Neither is drawn yet.
+- **Whole-filter DC path on the extracted cells (open).** With the three cells extracted, the ac bench at tt solved code 1023 (99.64 Hz, live), but its DC path of the selects from code 1023 to code 16 fell back at 2 of 51 points with ``gmin=1e-15``, at 3 without it, and at 4 with a step of 0.005 instead of 0.02 (scratch reruns of the path deck), so f0_bottom has no figure on the extracted cells. thd (0.241 %) and supply (5.42 uA) at tt are met on the extracted cells (``signoff sim signoff/anntune.toml thd --corner tt``, and ``supply``).
 
 Whole filter
 ------------
@@ -71,6 +80,33 @@ Whole filter
 - **Power-up transient stopped during the supply ramp.** With VDD, VDDD, IREF and VCM ramped together from 0 V in 100 us, the transient stopped on "timestep too small" at 23 to 49 us, with VDD between 0.45 and 1.3 V, whatever the solver (KLU or Sparse), rshunt, gmin, abstol, reltol, maxord or integration method. ngspice named node iref or the bench's clamp diode, but the nodes that moved in the last steps were inner nodes of pair and DAC-select stacks, and without the three cells the same ramp ran clean. The default truncation tolerance takes steps in this region, where every device is in weak inversion, that Newton then cannot follow. With ``trtol=1`` and a 2 us maximum step the ramp runs, and the power-up benches use both.
 - **Count transient from a code 0 operating point.** The logic's outputs read as code 0 at the operating point, where the cells carry no current and Newton fails, and the fallback state then stopped the count at 0.67 ms. The count benches now start at power-up from 0 V with ``uic``, so the count runs after READY on a live circuit.
 - **Cause of the stop at 8.6 ms (first cut).** The review's power-up runs stopped at 8.61 to 8.64 ms, when the slow gate line first let the tails flow and the cells woke up. Its runs with the gate line held showed G1 (INP at VIN, INN at VOUT near 0 V) in the VDS loop's limit cycle near 140 kHz at that moment, and the nodes that jumped in the last steps were the floating inner nodes of the M3 to M6Q stacks in G2 and GQ. We take the cause to be that overload oscillation on floating stack nodes, together with the step control of the last item: the first cut was not rerun with its slow gate line to separate the two. With the gate-line loop, R_X, the clamps, the X and Y preset and ``trtol=1`` with a 2 us step, the power-up of the whole filter at code 1023 runs to 20 ms at tt with no stop (``make powerup``): every VDS is within 5 % of its solved value 0.63 ms after VDD at 90 %, every ITUNE within 2 % at 0.63 ms, READY rises at 0.56 ms, and the release moves X and Y by 0.2 mV at most.
+- **Three attempts on the offset (open).** We took the input-referred offset of one cell from a sensitivity run: a scratch deck with the cell's outputs held at 2.1 V, nominal tt models, a 1 mV ``delvto`` on each device in turn, the output current change divided by Gm and scaled by that device's Vt sigma from the kit's mismatch figures (7 mV um nMOS, 4.5 mV um pMOS). The filter's DC offset is about Vos1 + 17/12 (Vos2 - VosQ), so its sigma is about 2.24 times one cell's, and the 60 mV at 3 sigma needs about 9 mV a cell. Points whose operating point fell back (one or two of about 190 in a run) were left out.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Cell
+       - Code 44 (4 Hz)
+       - Code 440 (40 Hz)
+       - Least margin, tt
+     * - As built (M2AD to M2CD one 4u x 10u each, M9, M10, M9Q, M10Q three 0.3u x 10u)
+       - 98 mV (M2A, M2B 51 mV each, M2AD, M2BD 42 mV each)
+       - 37 mV (M2A, M2B 16 mV, M9, M10 14 mV)
+       - 59.0 deg
+     * - 1: TIA mirrors as ten 1u x 10u segments, fold mirrors as five 4u x 10u
+       - 51 mV (M2 devices 20 to 21 mV, M3A, M3B 17 mV)
+       - 15 mV (M3A, M3B 6 mV)
+       - 56.8 deg
+     * - 2: TIA mirrors as ten 4u x 10u segments, fold mirrors as in 1
+       - 42 mV (M3A, M3B 17 mV, M2 devices 15 mV)
+       - 15 mV
+       - 48.5 deg
+     * - 3: as 2, with the TIA inputs M1A to M1C at four times the area (two series 80u x 10u)
+       - not read (8 fallbacks)
+       - not run
+       - 38.4 deg at code 1023, no operating point at code 16
+
+  The margins come from the stability bench at tt on each variant's schematic (``signoff sim`` with the cell swapped in a scratch configuration). At the 40 Hz code the first attempt would bring the filter to about 34 mV sigma, still about 1.7 times the limit, and at the 4 Hz code to about 110 mV against 20. Once the TIA mirrors are large the bias sources M3A and M3B and the TIA inputs lead, and enlarging the inputs costs the VDS loop its margin, as the third attempt shows. Area alone therefore does not reach either offset row with this TIA. A TIA whose offset does not reach VDS (chopped or auto-zeroed, or a VDS reference taken through the same devices) is the remaining way, and it has not been designed. Attempt 1 is the candidate for the next layout revision, since it keeps the margin. The cell was not changed, so the layout and every figure in the sign-off run are of the cell as built.
 - **Noise over the limit (open).** At code 1023 and tt the output noise is 423 uV from 1 to 100 Hz. The largest shares are G2's fold-mirror devices M9 and M10 (three 0.3u by 10u segments, about 100 uV each, mostly flicker) and the TIA mirror diodes M2AD and M2BD (about 90 uV each).
 - **Level shifters that powered up in test mode.** In the sign-off run of a clean clone the code 16 power-up at tt stopped at 49 us and the count transient at ff_0c_3v6 at 41 us, both on "timestep too small" while VDD passed 1.2 to 1.3 V. A rerun of the code 16 power-up that saved every node (and happened to pass) showed the cause between 48.6 and 50.5 us: TMH, PHH, HOLDH and CENH fell from 1.27 V to 0 and their complements rose, all four at once. level_up's latch had come up in whichever state its two equal pMOS loads gave, here with the switches in test mode, and all four flipped together once VDDD reached the threshold of the input devices, switching G2's inputs, the ramp reset and the comparator at VDD = 1.3 V. XMP1 is now four times XMP2 and NB carries 10 fF, so the latch powers up with OUT low: in the rerun with the fix NA is at 1.0 V and NB at 0.26 V when VDD passes 1.0 V, the outputs never leave filter mode, and the code 16 power-up runs to 12 ms (``signoff sim signoff/anntune.toml startup --corner tt``: VDS settled 7.9 ms after VDD at 90 %, READY at 0.72 ms). The cases with VDDD 2 ms late and with VIN held at VSS ran to their end in the same run; their latch states were not saved. A scratch deck of level_up alone at the four corners, at each corner's VDD and VDDD, switched both ways within 0.3 us and, with VDDD absent, powered up with OUT at 0 V (OUTB only partly high, 0.8 to 2.2 V, until VDDD comes).
 - **Operating points at the other corners (open).** In the clean-clone CI run of commit 6de47ac the operating point at code 1023 fell back at ss_70c_3v0 (ac bench), and at ss_0c_3v0 the ac bench did not finish within its 20 minutes, so f0_top and f0_bottom have figures at tt (99.5 and 2.05 Hz) and ff_0c_3v6 (185.7 and 3.64 Hz) only. In the same run the startup bench did not finish within 40 minutes at either ss corner, both held in the DC path to the code 16 reference operating point.

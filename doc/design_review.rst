@@ -16,32 +16,32 @@ The plan was read by reviewers who had no part in it and who were given only the
      - Fixed trim codes of 96 and 1023 put 4 Hz at code 24 at ff_0c_3v6, so the line fit extrapolates and multiplies count quantisation, comparator delay and Gm curvature (up to 22 %).
      - serious
      - The second code is chosen per part from the count at 1023, and 1/(code COUNT) is fitted against code.
-     - ``trim`` row at every corner (``benches/trim.py``, one transient with both counts, then .ac at the three codes).
+     - ``trim`` bench (``benches/trim.py``, one transient with both counts, then .ac at the three codes), outside CI as ``make trim`` because it takes about an hour a corner. Its one run, at tt with commit 6de47ac, put 4 Hz 5.2 % high and 10 Hz 3.2 % low, and the 40 Hz code had no figure. The other corners are not run.
    * - R2
      - The offset budget was closed at the typical corner only. At the 4 Hz code of ff_0c_3v6 the cell's VDS is 9.3 mV and the same TIA error gives 73 to 86 mV.
      - serious
      - TIA VDS error under 0.22 mV sigma and division mismatch under 0.7 % sigma.
-     - ``offset_4hz`` and ``offset_40hz`` at the typical corner, 30 samples. The ff_0c_3v6 4 Hz code is run outside CI with the crossings (not run yet).
+     - ``offset_4hz`` and ``offset_40hz`` at the typical corner, 30 samples, in every sign-off run. The offset bench at ff_0c_3v6 (30 samples, crossings run) gave sigma 76.6 mV at code 440 and 370 mV at code 44 over 28 samples. The bench writes the tt codes, so ff_0c_3v6's own 4 Hz code (near 18) is not measured by it; a scratch copy at code 18 gave values for 10 of 30 samples.
    * - R3
      - With the Wilson current a fixed copy of IREF, g0/beta scales as beta^-1/2 and the range falls to 362 to 377 mV at the cold corners.
      - serious
      - V0 - Vtn held over corners, or g0/beta sized at ff_0c_3v6.
-     - ``dmr`` at every corner, codes 16 to 1023.
+     - ``dmr`` bench at every corner in both sign-off configurations, codes 16 to 1023 along one DC path. On the schematic it gave 270 mV at code 16 and 454.6 mV at code 1023 at tt (``signoff sim``). On the extracted cell the path falls back, so there is no figure yet.
    * - R4
      - At code 16 the tail is 2 (I21 - I22), a 2 % difference of two currents near 50 nA, so a 0.5 % path error uses the whole DMR spread.
      - serious
      - Cascoded subtraction at equal drain voltages, replicas sized for a 0.2 % path error.
-     - ``dmr`` prints I0 at code 16 against 2 beta (V0 - Vtn) VDS. Mismatch at code 16 is C4.
+     - ``dmr`` prints I0 at codes 16 and 44 against 2 beta (V0 - Vtn) VDS, 3.27 against 5.71 nA at code 16 (tt, schematic). Mismatch at code 16 is C4.
    * - R5
      - A GQ cell at 17/12 of the tuning current broke headroom, supply and Q, and had no stability run.
      - moderate
      - Every cell takes the same ITUNE, and Q comes from the OUTQ tap at 5/12 of OUT.
-     - ``ac`` prints Q at every corner, ``supply`` row.
+     - ``ac`` prints Q at every corner (0.707 to 0.719 wherever it gave a figure, schematic) and the ``supply`` row (5.42 uA at tt with the extracted cells, ``signoff sim``).
    * - R6
      - VIN reaches VCM - 0.4 V, below the common-mode floor of 1.75 V at ss_0c_3v0.
      - moderate
      - Floor of 1.65 V or lower at ss_0c_3v0, code 1023.
-     - ``cmr`` at every corner (stretch row at 1.4 V). 400 mV at f0/2 at ss_0c_3v0 outside CI is not run yet.
+     - ``cmr`` at every corner (stretch row at 1.4 V), which gives a figure only at ff_0c_3v6 so far. 400 mV at f0/2 at ss_0c_3v0 outside CI is not run yet.
    * - R7
      - With VIN not above VCM by more than the comparator's offset, the comparator has already tripped when HOLD ends, and the count wraps.
      - moderate
@@ -51,12 +51,12 @@ The plan was read by reviewers who had no part in it and who were given only the
      - Output branches at 5 nA in weak inversion give 149 uV of shot noise, and the total came to 327 uV.
      - moderate
      - Output devices in strong inversion, flicker under 110 uV a cell, buffer under 40 uV.
-     - ``noise`` row, with the largest device contributions printed.
+     - ``noise`` row in every sign-off run, with the largest device contributions printed (423 uV at tt in the clean-clone run of 6de47ac, not met).
    * - R9
      - The scaling table used 20 pF at every corner. At ss_70c_3v0 C is 22 pF and f0 at code 1023 fell to 39.8 Hz.
      - moderate
      - Full scale sized for 44 Hz at ss_70c_3v0.
-     - ``f0_top`` at ss_70c_3v0.
+     - ``f0_top`` at ss_70c_3v0, which has no figure yet because the operating point at code 1023 falls back there. The crossing with the same slow, hot MOS and the opposite passives gave 94.6 Hz (crossings run).
    * - C1
      - HOLD had no length. After a step from code 1023 to the 4 Hz code the tuning mirrors are still settling when ramp 1 starts, so the second count can be half its value with ERR low.
      - serious

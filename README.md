@@ -26,36 +26,43 @@ anntune is a tunable second-order Gm-C low-pass filter for the sensor inputs of 
 
 bias_gen drives the DAC gate line (about 0.2 nF) with an nMOS follower whose gate is the drain of a 103-finger replica fed by the reference branch, so the replica's current equals the reference at any follower VGS, and the line settles in well under a millisecond. READY rises when a quarter of G1's tune diode current exceeds DAC units on the gate line (9.7 LSB rising, 2.5 LSB falling) and the gate-line loop has settled. While READY is low, X and Y are held at VCM through hv transmission gates, and a START sets ERR. Each gm_cell has a resistor R_X between its pair drains and diode clamps to s, so a weak or off pair device leaves its drain a resistive path, and a current-mode wake-up that pulls the TIA outputs down only while s is near VSS.
 
+## Layout
+
+gm_cell is drawn by `layout/gm_cell.tcl`, a Magic script that places the kit's device generators: the input pair and the replicas M21/M22 interdigitated with dummies, the resistors as interleaved 56 um rhigh bars under the capacitors, the TIA pair and the division mirrors in common-centroid rows, guard rings and plain wires. `make layout` writes the GDS (about 312 by 320 um), adds the rhigh layers that Magic leaves out (`layout/rhigh_layers.py`), extracts it and merges Magic's single fingers into multi-finger devices for simulation (`layout/merge_fingers.py`). `signoff/gm_cell.toml` judges the drawn cell alone: the kit's KLayout DRC has no violation and LVS matches 154 devices and 8 ports (`signoff run signoff/gm_cell.toml --only drawn`). Both configurations simulate gm_cell from that extraction, with `gmin=1e-15` (see the design notes).
+
+![gm_cell layout](doc/gm_cell_layout.png)
+
 ## Status and results
 
-The whole filter is live at tt with its logic: its operating point converges at codes 1023 and 16, it powers up from 0 V at codes 1023 and 16, and the test-mode count at code 512 agrees with the .ac corner within 2.2 %. The power-up at code 16 now runs too, and THD is met at tt. Most whole-filter rows still have no figure at the two slow corners, and the offset is far from its limit. Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. Rows not met stand in `signoff/pending` with their reasons.
+The whole filter is live at tt with its logic, and gm_cell is drawn and extracted. With the extracted cells the operating point at code 1023 solves at tt, and thd, supply and the VDS loop's margin are met there, but the DC paths of the DAC selects to low codes fall back or do not finish, so f0_bottom, the function count's .ac and dmr have no figure on the extracted cell. The offset rows are far from their limit, and three attempts on the TIA and fold mirrors show that area alone does not reach them. Rows not met stand in `signoff/pending` with their reasons.
 
-All figures below come from the schematic, from one run of `.ci/run` in a clean clone of commit 6de47ac (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt; 60 minutes on 8 cores, SIGNOFF OPEN, exit 0), unless a make target is named.
+Source E is the extracted gm_cell, from `signoff sim signoff/anntune.toml BENCH --corner tt` runs of this commit's configuration. Source S is the schematic with estimated wire loads, from one run of `.ci/run` in a clean clone of commit 6de47ac (every bench at the four corners, offset with 30 samples at tt; 60 minutes on 8 cores). Source X is the crossings run (`doc/crossings.rst`, schematic of commit d7f84ca, ff_0c_3v6 offset). A figure's run is named where it is neither.
 
 | Row | Limit | tt | ss_0c_3v0 | ss_70c_3v0 | ff_0c_3v6 | Status |
 |---|---|---|---|---|---|---|
-| function_tt (count at code 512 against .ac) | 3 % max | 2.22 | | | | met |
-| function | 3 % max | 2.22 | 2.36 | no figure (time-out) | 2.53 | open |
-| f0_top (code 1023) | 40 Hz min | 99.5 | no figure | no figure | 185.7 | open |
-| f0_bottom (code 16) | 4 Hz max | 2.05 | no figure | no figure | 3.64 | open |
-| supply (code 1023) | 8 uA max | 5.42 | | | | met |
-| thd (code 411) | 1 % max | 0.240 | | | | met |
-| noise (code 1023) | 300 uV max | 423 | | | | not met |
-| offset_40hz (30 samples) | 60 mV max, 3 sigma | sigma 96 mV over 25 samples, 5 without value | | | | not met |
-| offset_4hz (30 samples) | 60 mV max, 3 sigma | sigma 459 mV over 25 samples, 5 without value | | | | not met |
-| startup | 10 ms max | 9.51 | no figure (time-out) | no figure (time-out) | 7.12 | open |
-| stability (gm_cell) | 45 deg min | 59.0 | 61.0 | 58.0 | no figure | open |
-| step_ring (gm_cell, project) | 5 mV max | 1.44 | 1.93 | 1.78 | no figure | open |
-| itune_settle (bias_gen, project) | 2 ms max | 0.57 | 0.84 | 0.87 | 0.59 | met |
-| buffer_pm (out_buf, project) | 45 deg min | 85.7 | 85.7 | 85.9 | 85.5 | met |
-| comparator_delay (project) | 2 us max | 0.89 | 0.83 | 0.95 | 0.84 | met |
-| dac_monotonic (tune_dac, project) | 0 steps | 0 | 0 | 0 | 0 | met |
-| cmr (gm_cell, stretch) | 1.4 V max | no figure | no figure | no figure | 1.24 | stretch, gates nothing |
-| dmr, dmr_spread (gm_cell) | 400 mV min, 25 % max | outside CI (`make dmr`), no figure | | | | open |
-| trim | 4 % max | 5.2 at 4 Hz, 3.2 at 10 Hz, none at 40 Hz (`make trim`) | | | | not met |
+| function_tt (count at code 512 against .ac) | 3 % max | E: no figure (path time-out); S: 2.22 | | | | open |
+| function | 3 % max | E: no figure; S: 2.22 | S: 2.36 | S: no figure (time-out) | S: 2.53 | open |
+| f0_top (code 1023) | 40 Hz min | E: 99.64 in the log, bench refused (path); S: 99.5 | S: no figure; X: 123.5 in the log | S: no figure | S: 185.7 | open |
+| f0_bottom (code 16) | 4 Hz max | E: no figure (2 of 51 path points fell back); S: 2.05 | S: no figure | S: no figure | S: 3.64 | open |
+| supply (code 1023) | 8 uA max | E: 5.42 | | | | met |
+| thd (code 411) | 1 % max | E: 0.241 | | | | met |
+| noise (code 1023) | 300 uV max | S: 423 | | | | not met |
+| offset_40hz (30 samples) | 60 mV max, 3 sigma | S: sigma 96 mV over 25 samples | | | X: sigma 76.6 mV at code 440 over 28 samples | not met |
+| offset_4hz (30 samples) | 60 mV max, 3 sigma | S: sigma 459 mV over 25 samples | | | X: sigma 370 mV at code 44 (not this corner's 4 Hz code) | not met |
+| startup | 10 ms max | S: 9.51 | S: no figure (time-out) | S: no figure (time-out) | S: 7.12 | open |
+| stability (gm_cell) | 45 deg min | E: 55.3; S: 59.0 | S: 61.0 | S: 58.0 | S: no figure | open |
+| step_ring (gm_cell, project) | 5 mV max | S: 1.44 | S: 1.93 | S: 1.78 | S: no figure | open |
+| dmr (gm_cell) | 400 mV min | E: no figure (path fallbacks); schematic 270 at tt (`signoff sim`) | | | | not met |
+| dmr_spread (gm_cell) | 25 % max | E: no figure; schematic 40.5 at tt | | | | not met |
+| itune_settle (bias_gen, project) | 2 ms max | S: 0.57 | S: 0.84 | S: 0.87 | S: 0.59 | met |
+| buffer_pm (out_buf, project) | 45 deg min | S: 85.7 | S: 85.7 | S: 85.9 | S: 85.5 | met |
+| comparator_delay (project) | 2 us max | S: 0.89 | S: 0.83 | S: 0.95 | S: 0.84 | met |
+| dac_monotonic (tune_dac, project) | 0 steps | S: 0 | S: 0 | S: 0 | S: 0 | met |
+| cmr (gm_cell, stretch) | 1.4 V max | E: no figure (3 fallbacks) | S: no figure | S: no figure | S: 1.24 | stretch, gates nothing |
+| trim | 4 % max | S: 5.2 at 4 Hz, 3.2 at 10 Hz, none at 40 Hz (`make trim`) | | | | not met |
 | model, logic and flow rows | | | | | | not built yet |
 
-The stability and step_ring figures at tt, ss_0c_3v0 and ss_70c_3v0 were read from that run's logs (58.95, 61.04 and 57.96 deg; 1.44, 1.93 and 1.78 mV).
+The block rows (itune_settle, buffer_pm, comparator_delay, dac_monotonic, stability and step_ring) are also met at three more crossings of supply, temperature and passive corners (`doc/crossings.rst`).
 
 Other figures at tt:
 - Power-up of the whole filter to 20 ms at code 1023 (`make powerup`): every VDS within 5 % of its solved value 0.63 ms after VDD at 90 %, every ITUNE within 2 % at 0.63 ms, READY at 0.56 ms, X and Y moved by 0.2 mV at the release.
@@ -70,7 +77,7 @@ The project needs `signoff`, the machine's sign-off command, and is judged by it
 
 Every bench takes its operating point from a converged DC solution or from the settled end of a transient, and a run whose ngspice log shows a fallback ("Transient op started") or a stopped transient is refused. The ac, function and startup benches reach codes below 1023 along a DC sweep of the DAC selects from the solved point at code 1023 (`benches/code_path.py`). The offset and thd benches power up from 0 V at code 1023, write their codes, and read after 5 / (zeta omega0) at each code with VOUT's drift printed, because under mismatch the DC point did not converge and a seeded point at the 40 Hz code fell back. Transients that include power-up start from all nodes at 0 V.
 
-Other tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (for the logic in ngspice's d_cosim and for the RTL tests), Python 3 with NumPy and pytest.
+Other tools used: ngspice 45 with the kit's OSDI models, Magic (layout and extraction), KLayout's Python module (the layout plot and the rhigh layers), Icarus Verilog (for the logic in ngspice's d_cosim and for the RTL tests), Python 3 with NumPy and pytest.
 
 ## Use
 
@@ -82,6 +89,6 @@ Pass the tests (measurement scripts and the RTL):
 
     make test
 
-Both install the Python packages they import (`requirements.txt`) on first use. `make bench BENCH=ac CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. Longer records run outside CI: `make powerup` (20 ms power-up at tt), `make hold` (settling after a code step, which sets HOLD_CYCLES) and `make overload` (gm_cell input sweeps to both rails). `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
+Both install the Python packages they import (`requirements.txt`) on first use. `make bench BENCH=ac CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. Longer records run outside CI: `make powerup` (20 ms power-up at tt), `make hold` (settling after a code step, which sets HOLD_CYCLES), `make overload` (gm_cell input sweeps to both rails) and `make crossings` (block benches at the crossings). `make layout` builds and extracts the gm_cell layout, and `make layout_plot` draws its PNG. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
 
 That `.ci/run` took 60 minutes on 8 cores, with a `make trim` run sharing the machine. On 2 cores it would exceed CI's 120 minutes.
