@@ -2,6 +2,10 @@
 
 CONFIG      := signoff/anntune.toml
 COSIM       := build/cosim/anntune_ctrl_cosim.vvp
+GDS         := build/gds/gm_cell.gds
+EXTRACTED   := build/extracted/gm_cell_merged.spice
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE  ?= python3
 
 .PHONY: all setup build test function signoff bench powerup hold overload trim dmr dmr_mismatch crossings layout layout_plot clean
 
@@ -72,10 +76,6 @@ crossings: build
 	signoff sim benches/long/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/long/crossings
 
 # gm_cell drawn by the Magic script, then the rhigh layers that Magic does not write
-MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
-GDS        := build/gds/gm_cell.gds
-EXTRACTED  := build/extracted/gm_cell_merged.spice
 
 layout: $(EXTRACTED)
 
