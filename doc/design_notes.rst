@@ -62,7 +62,7 @@ Layout and extraction
 - **Extracted gm_cell with no operating point.** Magic writes every finger as its own transistor, so the flat extraction of gm_cell holds 816 MOS fingers and 3625 coupling capacitors. With it the stability bench spent more than five minutes in dynamic gmin stepping at its first operating point and was stopped. The same netlist without its capacitors solved in 2.8 s, and with only the couplings of 0.1 fF and more (1748 of them, 7696 of 7758 fF) in 5.5 s (scratch op decks, tt). We take the cause to be the sparse solver's pivoting among some 1900 tiny couplings. ``layout/merge_fingers.py`` now merges parallel fingers into one device with ng fingers, sums parallel couplings, leaves out those under 0.1 fF and gives each device its schematic name, so that benches can probe it. The configurations point their ``extracted`` key at its output.
 - **Code 16 fell back on the extracted cell.** With merged fingers the stability bench still fell back to a transient operating point at code 16, with and without the couplings. The same netlist with the schematic's two-segment resistors in place of the drawn 56 um bars converged, and so did the drawn bars with ``gmin=1e-15``. The drawn cell has 171 rhigh bars, each a separate device with junctions to the substrate. We take the cause to be the minimum conductance that ngspice puts at each device's junctions, which over that many bars is comparable to the nanoampere currents of code 16. Both configurations set ``gmin=1e-15``. With it the schematic's ac and stability figures at tt are unchanged (99.546 Hz, 2.055 Hz and 59.05 degrees in both runs), and the extracted cell gives 55.3 degrees (``signoff sim`` of the stability bench at tt with the layout key).
 - **0.86 pF more on the TIA outputs.** The extraction puts 862 fF between oa and VDD and 894 fF between ob and VDD, besides the 0.6 pF of XCA and XCB. A re-extraction with layers removed in turn traced 518 fF to the gate poly of M3, M5 and M5Q outside the channel over the n-well (280 of the 296 fingers are M3's, 0.3 um wide with a gate-contact head at both ends), 243 fF to the gate-contact Metal1 over the well and beside VDD, and under 2 fF to the MIM's own lead. ob's extra 31 fF is its Metal4 trunk, which runs 0.3 um from VDD's trunk for 186 um. The extra load slows the VDS loop (differential crossover at code 1023 from 35.8 to 25.6 kHz) and the least margin at tt falls from 59.0 to 55.3 degrees. Wider M3 fingers or gate contacts at one end would cut it, and the trunk order would make the two sides equal. Neither is drawn yet.
-- **Whole-filter DC path on the extracted cells (open).** With the three cells extracted, the ac bench at tt solved code 1023 (99.64 Hz, live), but its DC path of the selects from code 1023 to code 16 fell back at 2 of 51 points with ``gmin=1e-15``, at 3 without it, and at 4 with a step of 0.005 instead of 0.02 (scratch reruns of the path deck), so f0_bottom has no figure on the extracted cells. thd (0.241 %) and supply (5.42 uA) at tt are met on the extracted cells (``signoff sim signoff/anntune.toml thd --corner tt``, and ``supply``).
+- **Whole-filter DC path on the extracted cells (open).** With the three cells extracted, the ac bench at tt solved code 1023 (99.64 Hz, live), but its DC path of the selects from code 1023 to code 16 fell back at 2 of 51 points with ``gmin=1e-15``, at 3 without it, and at 4 with a step of 0.005 instead of 0.02 (scratch reruns of the path deck), so f0_bottom has no figure on the extracted cells. thd (0.241 %) and supply (5.42 uA) at tt are met on the extracted cells (``signoff sim signoff/anntune.toml thd --corner tt``, and ``supply``). In the clean-clone sign-off run of commit 6aeaab3 the extracted cells did better at two corners where the schematic had failed: the operating point at code 1023 converged at ss_70c_3v0 (f0 46.7 and 1.10 Hz), and the code 16 points of the stability and step benches converged at ff_0c_3v6 (55.2 degrees, 1.42 mV), both with ``gmin=1e-15``. At ss_0c_3v0 those two benches now fall back, and at ss_70c_3v0 the code 16 step leaves 6.11 mV against 5 mV, which fits the slower VDS loop.
 
 Whole filter
 ------------

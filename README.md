@@ -34,35 +34,35 @@ gm_cell is drawn by `layout/gm_cell.tcl`, a Magic script that places the kit's d
 
 ## Status and results
 
-The whole filter is live at tt with its logic, and gm_cell is drawn and extracted. With the extracted cells the operating point at code 1023 solves at tt, and thd, supply and the VDS loop's margin are met there, but the DC paths of the DAC selects to low codes fall back or do not finish, so f0_bottom, the function count's .ac and dmr have no figure on the extracted cell. The offset rows are far from their limit, and three attempts on the TIA and fold mirrors show that area alone does not reach them. Rows not met stand in `signoff/pending` with their reasons.
+The whole filter is live with its logic, and gm_cell is drawn and extracted. With the extracted cells the sign-off run gives f0 at ss_70c_3v0 and ff_0c_3v6, where the schematic gave no operating point at ss_70c_3v0 and no code 16 point for one cell at ff_0c_3v6, and thd, supply and the VDS loop's margin are met. At tt and ss_0c_3v0 the DC paths of the DAC selects to low codes fall back or do not finish, so f0_bottom, the function count's .ac, startup and dmr have no figure there. The offset rows are far from their limit, and three attempts on the TIA and fold mirrors show that area alone does not reach them. Rows not met stand in `signoff/pending` with their reasons.
 
-Source E is the extracted gm_cell, from `signoff sim signoff/anntune.toml BENCH --corner tt` runs of this commit's configuration. Source S is the schematic with estimated wire loads, from one run of `.ci/run` in a clean clone of commit 6de47ac (every bench at the four corners, offset with 30 samples at tt; 60 minutes on 8 cores). Source X is the crossings run (`doc/crossings.rst`, schematic of commit d7f84ca, ff_0c_3v6 offset). A figure's run is named where it is neither.
+Unless a row says otherwise, the figures come from one run of `.ci/run` in a clean clone of commit 6aeaab3, with gm_cell simulated from its extracted layout and every other block from its schematic (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt; 56 minutes on 8 cores, SIGNOFF OPEN for both configurations, exit 0). S marks a schematic figure from the clean-clone run of commit 6de47ac, and X the crossings run (`doc/crossings.rst`).
 
 | Row | Limit | tt | ss_0c_3v0 | ss_70c_3v0 | ff_0c_3v6 | Status |
 |---|---|---|---|---|---|---|
-| function_tt (count at code 512 against .ac) | 3 % max | E: no figure (path time-out); S: 2.22 | | | | open |
-| function | 3 % max | E: no figure; S: 2.22 | S: 2.36 | S: no figure (time-out) | S: 2.53 | open |
-| f0_top (code 1023) | 40 Hz min | E: 99.64 in the log, bench refused (path); S: 99.5 | S: no figure; X: 123.5 in the log | S: no figure | S: 185.7 | open |
-| f0_bottom (code 16) | 4 Hz max | E: no figure (2 of 51 path points fell back); S: 2.05 | S: no figure | S: no figure | S: 3.64 | open |
-| supply (code 1023) | 8 uA max | E: 5.42 | | | | met |
-| thd (code 411) | 1 % max | E: 0.241 | | | | met |
-| noise (code 1023) | 300 uV max | S: 423 | | | | not met |
-| offset_40hz (30 samples) | 60 mV max, 3 sigma | S: sigma 96 mV over 25 samples | | | X: sigma 76.6 mV at code 440 over 28 samples | not met |
-| offset_4hz (30 samples) | 60 mV max, 3 sigma | S: sigma 459 mV over 25 samples | | | X: sigma 370 mV at code 44 (not this corner's 4 Hz code) | not met |
-| startup | 10 ms max | S: 9.51 | S: no figure (time-out) | S: no figure (time-out) | S: 7.12 | open |
-| stability (gm_cell) | 45 deg min | E: 55.3; S: 59.0 | S: 61.0 | S: 58.0 | S: no figure | open |
-| step_ring (gm_cell, project) | 5 mV max | S: 1.44 | S: 1.93 | S: 1.78 | S: no figure | open |
-| dmr (gm_cell) | 400 mV min | E: no figure (path fallbacks); schematic 270 at tt (`signoff sim`) | | | | not met |
-| dmr_spread (gm_cell) | 25 % max | E: no figure; schematic 40.5 at tt | | | | not met |
-| itune_settle (bias_gen, project) | 2 ms max | S: 0.57 | S: 0.84 | S: 0.87 | S: 0.59 | met |
-| buffer_pm (out_buf, project) | 45 deg min | S: 85.7 | S: 85.7 | S: 85.9 | S: 85.5 | met |
-| comparator_delay (project) | 2 us max | S: 0.89 | S: 0.83 | S: 0.95 | S: 0.84 | met |
-| dac_monotonic (tune_dac, project) | 0 steps | S: 0 | S: 0 | S: 0 | S: 0 | met |
-| cmr (gm_cell, stretch) | 1.4 V max | E: no figure (3 fallbacks) | S: no figure | S: no figure | S: 1.24 | stretch, gates nothing |
+| function_tt (count at code 512 against .ac) | 3 % max | no figure (path time-out); S: 2.22 | | | | open |
+| function | 3 % max | no figure | no figure (path) | 2.11 | 3.19 | not met |
+| f0_top (code 1023) | 40 Hz min | no figure (99.64 in the log, path to code 16 refused) | no figure (123.6 in the log) | 46.7 | 185.9 | open |
+| f0_bottom (code 16) | 4 Hz max | no figure (2 of 51 path points fell back) | no figure (3 of 51) | 1.10 | 3.66 | open |
+| supply (code 1023) | 8 uA max | 5.42 | | | | met |
+| thd (code 411) | 1 % max | 0.241 | | | | met |
+| noise (code 1023) | 300 uV max | 423 | | | | not met |
+| offset_40hz (30 samples) | 60 mV max, 3 sigma | sigma 68 mV over 30 values, 5 samples refused; S: 96 | | | X: sigma 76.6 at code 440 | not met |
+| offset_4hz (30 samples) | 60 mV max, 3 sigma | sigma 247 mV over 25 samples; S: 459 | | | X: sigma 370 at code 44 (not this corner's 4 Hz code) | not met |
+| startup | 10 ms max | no figure (code 16 reference op); S: 9.51 | no figure | no figure | 8.88 | open |
+| stability (gm_cell) | 45 deg min | 55.3 | no figure (fallback) | 53.6 | 55.2 | open |
+| step_ring (gm_cell, project) | 5 mV max | 1.39 | no figure (fallback) | 6.11 | 1.42 | not met |
+| dmr (gm_cell, both configurations) | 400 mV min | no figure (6 path fallbacks); schematic 270 (`signoff sim`) | no figure (time-out) | 272 | no figure (time-out) | not met |
+| dmr_spread (gm_cell) | 25 % max | no figure; schematic 40.5 | no figure | 45.8 | no figure | not met |
+| itune_settle (bias_gen, project) | 2 ms max | 0.57 | 0.84 | 0.87 | 0.59 | met |
+| buffer_pm (out_buf, project) | 45 deg min | 85.7 | 85.7 | 85.9 | 85.5 | met |
+| comparator_delay (project) | 2 us max | 0.89 | 0.83 | 0.95 | 0.84 | met |
+| dac_monotonic (tune_dac, project) | 0 steps | 0 | 0 | 0 | 0 | met |
+| cmr (gm_cell, stretch) | 1.4 V max | no figure (refused) | no figure | no figure | 1.24 | stretch, gates nothing |
 | trim | 4 % max | S: 5.2 at 4 Hz, 3.2 at 10 Hz, none at 40 Hz (`make trim`) | | | | not met |
 | model, logic and flow rows | | | | | | not built yet |
 
-The block rows (itune_settle, buffer_pm, comparator_delay, dac_monotonic, stability and step_ring) are also met at three more crossings of supply, temperature and passive corners (`doc/crossings.rst`).
+The gm_cell configuration (`signoff/gm_cell.toml`) passed DRC, LVS and extraction in the same run, and its planted layout fault was caught by DRC; the anntune configuration caught its planted comparator fault. The block rows are also met at three more crossings of supply, temperature and passive corners, on the schematic (`doc/crossings.rst`).
 
 Other figures at tt:
 - Power-up of the whole filter to 20 ms at code 1023 (`make powerup`): every VDS within 5 % of its solved value 0.63 ms after VDD at 90 %, every ITUNE within 2 % at 0.63 ms, READY at 0.56 ms, X and Y moved by 0.2 mV at the release.
@@ -91,4 +91,4 @@ Pass the tests (measurement scripts and the RTL):
 
 Both install the Python packages they import (`requirements.txt`) on first use. `make bench BENCH=ac CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. Longer records run outside CI: `make powerup` (20 ms power-up at tt), `make hold` (settling after a code step, which sets HOLD_CYCLES), `make overload` (gm_cell input sweeps to both rails) and `make crossings` (block benches at the crossings). `make layout` builds and extracts the gm_cell layout, and `make layout_plot` draws its PNG. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
 
-That `.ci/run` took 60 minutes on 8 cores, with a `make trim` run sharing the machine. On 2 cores it would exceed CI's 120 minutes.
+The `.ci/run` of commit 6aeaab3 took 56 minutes on 8 cores. On 2 cores it would exceed CI's 120 minutes.
