@@ -76,8 +76,11 @@ crossings: build
 	signoff sim benches/long/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/long/crossings
 
 # gm_cell drawn by the Magic script, then the rhigh layers that Magic does not write
-
 layout: $(EXTRACTED)
+
+# the committed plot of the layout
+layout_plot: $(GDS) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/gm_cell_layout.png
 
 $(GDS): layout/gm_cell.tcl layout/rhigh_layers.py
 	mkdir -p $(@D)
