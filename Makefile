@@ -43,7 +43,7 @@ bench: build
 signoff: build
 	signoff run $(CONFIG)
 
-# the two-code trim as the tester runs it, about an hour a corner, outside CI
+# the two-code trim with the logic in d_cosim, about an hour a corner, outside CI
 TRIM_CORNER ?= tt
 trim: build
 	signoff sim benches/long/long.toml trim --corner $(TRIM_CORNER) --out build/long/trim_$(TRIM_CORNER)
@@ -52,7 +52,7 @@ trim: build
 hold: build
 	signoff sim benches/long/long.toml hold --corner tt --out build/long/hold
 
-# gm_cell differential range along one DC path of codes and inputs, outside CI
+# gm_cell differential range from a slow transient sweep, outside CI
 DMR_CORNER ?= tt
 dmr: build
 	signoff sim benches/long/dmr_mismatch.toml dmr --corner $(DMR_CORNER) --out build/long/dmr_$(DMR_CORNER)

@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
-"""Corner frequency and Q of the whole filter at codes 1023 and 16, each from a solved operating point."""
+"""Corner frequency and Q of the whole filter at codes 1023 and 16, from settled step responses."""
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import code_path  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import settled  # noqa: E402
 import spice_run  # noqa: E402
 
 TOP, BOTTOM = 1023, 16
-PATH_STEP = 0.02
+NEWTON_CORNERS = ("tt",)   # where Newton finds code 1023 from scratch, so the two methods are compared
 
 BOARD = """.include {header}
 .include {netlist}
@@ -52,23 +53,6 @@ echo "q_{name} = $&q"
 .end
 """
 
-# Newton finds code 16 from the solved point of code 1023 along a DC sweep of the selects,
-# and the nodes of the sweep's last point seed the operating point of the .ac.
-PATH_DECK = """anntune DC path from code {first} to code {last}
-{board}
-{selects}
-Vpath vpath 0 0
-
-.control
-set num_threads=1
-dc vpath 0 1 {step}
-set filetype=ascii
-write {raw}
-.endc
-.end
-"""
-
-
 def corner(folder, fields, code, name, start, stop, nodesets=""):
     deck = AC_DECK.format(code=code, board=BOARD.format(**fields), nodesets=nodesets, live=LIVE, name=name,
                           start=start, stop=stop, **fields)
@@ -77,32 +61,28 @@ def corner(folder, fields, code, name, start, stop, nodesets=""):
         raise RuntimeError(f"code {code}: the filter is not live at its operating point")
     return found[f"f0_{name}_hz"], found[f"q_{name}"]
 
-
-def path_table(folder, fields, first, last, step=PATH_STEP):
-    """Every variable of a DC path between two codes, each point a solved operating point."""
-    raw = folder / f"ac_path_{last}.raw"
-    deck = PATH_DECK.format(first=first, last=last, board=BOARD.format(**fields),
-                            selects=code_path.select_sources([first, last]), step=step, raw=raw.name, **fields)
-    spice_run.run(folder, f"ac_path_{last}", deck)
-    return code_path.read_ascii_raw(raw)
-
-
-def path_nodesets(folder, fields, first, last, step=PATH_STEP):
-    """Node voltages at the end of a DC path between two codes, as .nodeset lines."""
-    return code_path.nodesets(path_table(folder, fields, first, last, step))
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     fields = spice_run.prepare(folder)
-    f0_top, q_top = corner(folder, fields, TOP, "top", 0.1, 2e3)
-    seeds = path_nodesets(folder, fields, TOP, BOTTOM)
-    # KLU cannot take a nodeset on every node, so this operating point is solved with Sparse.
-    f0_bottom, q_bottom = corner(folder, fields, BOTTOM, "bottom", 0.01, 200, nodesets=seeds + "\n.option sparse")
-    print(f"f0_top_hz = {f0_top:.5g}")
-    print(f"q_top = {q_top:.4g}")
-    print(f"f0_bottom_hz = {f0_bottom:.5g}")
-    print(f"q_bottom = {q_bottom:.4g}")
+
+    # STEP RESPONSES FROM POWER-UP
+    top = settled.corner_frequency(folder, fields, TOP, "ac_top")
+    bottom = settled.corner_frequency(folder, fields, BOTTOM, "ac_bottom",
+                                      f0_guess=settled.planned_f0(BOTTOM, f0_top=top["f0"]))
+    for name, found in (("top", top), ("bottom", bottom)):
+        print(f"f0_{name}_hz = {found['f3db']:.5g}")
+        print(f"q_{name} = {found['q']:.4g}")
+        print(f"wait_{name}_ms = {found['wait'] * 1e3:.4g}")
+        print(f"vout_drift_{name}_uv = {found['vout_drift'] * 1e6:.3g}")
+        print(f"vds_drift_{name}_pct = {found['vds_drift'] * 100:.3g}")
+        print(f"fit_residual_{name}_pct = {found['residual'] * 100:.3g}")
+
+    # NEWTON AND .AC
+    if os.environ.get("SIGNOFF_CORNER") in NEWTON_CORNERS:
+        f0_newton, q_newton = corner(folder, fields, TOP, "newton_top", 0.1, 2e3)
+        print(f"f0_top_newton_hz = {f0_newton:.5g}")
+        print(f"q_top_newton = {q_newton:.4g}")
+        print(f"method_error_pct = {abs(top['f3db'] / f0_newton - 1) * 100:.3g}")
     return 0
 
 

@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
-"""Whole circuit with its logic at one corner: test-mode count at code 512 against the .ac corner."""
+"""Whole circuit with its logic at one corner: test-mode count at code 512 against the step-response corner."""
 import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ac  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import settled  # noqa: E402
 import spice_run  # noqa: E402
-import startup  # noqa: E402
 
 CODE = 512
 F_CLK = 100e3
-START_US = 3000        # after READY and the VDS loops, which settle 1.6 ms after VDD at code 1023
+START_US = 2000        # after READY; the HOLD that follows covers the VDS loops
 STOP_MS = 29           # START, two HOLDs of 5 ms and two ramps of 7.3 ms at the slowest corner, with margin
 MAX_STEP = "2u"         # well under the clock period, so the Icarus shim never sees time go back
 
@@ -22,6 +22,9 @@ COUNT_DECK = """anntune test-mode count at code {code}
 .include {root}/cells/anntune.sp
 .include {root}/benches/lib/logic_pins.inc
 .model anntune_ctrl_vvp d_cosim simulation="ivlng" sim_args=["{root}/build/cosim/anntune_ctrl_cosim.vvp"]
+* DONE is bridged out only to end the run when the count is complete.
+Adone [done] [done_level] done_bridge
+.model done_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20n t_fall=20n)
 .option {options}
 .option klu
 * The run starts at power-up from 0 V, because the logic's outputs read as code 0 at the operating
@@ -45,7 +48,8 @@ XDUT vdd vddd 0 vin vcm vout iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 
 
 .control
 set num_threads=1
-save v(xdut.y) v(hold) v(ready)
+save v(xdut.y) v(hold) v(ready) v(done_level)
+stop when v(done_level) gt 0.5
 tran {step} {stop}m 0 {step} uic
 {read_status}
 .endc
@@ -69,6 +73,9 @@ echo "count = $&count"
 echo "done = $&done_flag"
 echo "err = $&err_flag"
 echo "ovf = $&ovf_flag"
+let trace = time
+let end_time = trace[length(trace) - 1]
+echo "end_s = $&end_time"
 """
 
 def code_pins(code, new_code=None, change_us=0):
@@ -89,7 +96,7 @@ def code_pins(code, new_code=None, change_us=0):
 def measure_count(folder, fields, name, code, stop_ms, new_code=None, change_us=0.0, start_us=START_US):
     """Run one START in test mode and return COUNT; an unfinished count, ERR or OVF fails."""
     deck = COUNT_DECK.format(code=code, code_pins=code_pins(code, new_code, change_us), step=MAX_STEP,
-                             supplies=startup.supplies(vin="2.4"),
+                             supplies=settled.supplies(vin="2.4"),
                              stop=stop_ms, read_status=READ_STATUS, start=start_us,
                              start_edge=start_us + 0.1, start_end=start_us + 50, start_fall=start_us + 50.1,
                              **fields)
@@ -100,31 +107,19 @@ def measure_count(folder, fields, name, code, stop_ms, new_code=None, change_us=
     return count
 
 
-def ac_corners(folder, fields, name, codes, step=ac.PATH_STEP):
-    """-3 dB corner of VOUT/VIN at each code, from .ac at a solved operating point.
-
-    Every code other than the top one starts from the nodes of a DC path from code 1023.
-    """
-    corners = []
-    for code in codes:
-        seeds = "" if code == ac.TOP else ac.path_nodesets(folder, fields, ac.TOP, code, step) + "\n.option sparse"
-        corners.append(ac.corner(folder, fields, code, f"{name}_{code}", 0.1 if code > 200 else 0.01,
-                                 2e3 if code > 200 else 200, nodesets=seeds)[0])
-    return corners
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     fields = spice_run.prepare(folder)
 
     count = measure_count(folder, fields, "function_count", CODE, STOP_MS)
-    f0_ac = ac_corners(folder, fields, "function_ac", [CODE])[0]
+    response = settled.corner_frequency(folder, fields, CODE, "function_step")
 
     f0_count = F_CLK / (math.pi * count)
     print(f"count = {count}")
     print(f"f0_count_hz = {f0_count:.5g}")
-    print(f"f0_ac_hz = {f0_ac:.5g}")
-    print(f"f0_error_pct = {abs(f0_count / f0_ac - 1) * 100:.4g}")
+    print(f"f0_hz = {response['f3db']:.5g}")
+    print(f"q = {response['q']:.4g}")
+    print(f"f0_error_pct = {abs(f0_count / response['f3db'] - 1) * 100:.4g}")
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
 import ac  # noqa: E402
-import code_path  # noqa: E402
+import seeds  # noqa: E402
 import noise_top  # noqa: E402
 import spice_run  # noqa: E402
 
@@ -56,7 +56,7 @@ def main():
     board = ac.BOARD.format(**fields)
     raw = folder / "noise_seed.raw"
     spice_run.run(folder, "noise_seed", SEED_DECK.format(code=CODE, board=board, raw=raw.name, **fields))
-    seeds = code_path.nodesets(code_path.read_ascii_raw(raw))
+    seeds = seeds.nodesets(seeds.read_ascii_raw(raw))
     deck = NOISE_DECK.format(code=CODE, board=board, nodesets=seeds, live=ac.LIVE, **fields)
     found = spice_run.read_figures(spice_run.run(folder, "noise", deck), ["live", "vn_uv"])
     if found["live"] != 1:

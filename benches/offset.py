@@ -11,37 +11,18 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
+import settled  # noqa: E402
 import settling  # noqa: E402
 import spice_run  # noqa: E402
-import startup  # noqa: E402
 
 ZETA = 1 / math.sqrt(2)
 # code, its corner in Hz at tt, time written in ms, label; the filter is at code 1023 from the ramp
 STEPS = ((440, 40, 3, "40hz"), (44, 4, None, "4hz"))
 WINDOW_MS = 10          # the offset is VOUT - VIN averaged over the last 10 ms before the next write
 DRIFT_LIMIT_MV = 1      # mean of the window's second half against its first
-MAX_STEP = "200u"       # the ramp ran clean at tt with this step; the records are slow
-
-DECK = """anntune offset along a transient through codes 1023, 440 and 44
-{board}
-* The ramp passes through weak inversion everywhere, where the default truncation tolerance takes
-* steps that Newton cannot follow.
-.option trtol=1
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {saves}
-tran 20u {stop}m 0 {step} uic
-wrdata offset.txt {saves}
-.endc
-.end
-"""
-
-TAILS = [f"@n.xdut.{cell}.xm29.nsg13_hv_nmos[ids]" for cell in startup.CELLS]
-
+MAX_STEP = 200e-6       # the ramp ran clean at tt with this step; the records are slow
 
 def schedule():
     """Write time and read window of each code, in ms: each code is read after 5 / (zeta omega0)."""
@@ -60,21 +41,19 @@ def main():
     fields = spice_run.prepare(folder)
     plan = schedule()
     writes = [(written_ms, code) for code, _, written_ms, _, _ in plan]
-    board = startup.BOARD.format(supplies=startup.supplies(), code_pins=startup.code_sequence(writes), **fields)
-    saves = " ".join(["v(vout)", "v(vin)"] + TAILS)
-    deck = DECK.format(board=board, saves=saves, stop=plan[-1][4], step=MAX_STEP)
-    spice_run.run(folder, "offset_tran", deck)
-    table = settling.read_table(folder / "offset.txt")
+    board = settled.board(fields, settled.code_sequence(writes))
+    saves = settled.state_saves()
+    table = settled.transient(folder, fields, "offset_tran", board, saves, plan[-1][4] * 1e-3, MAX_STEP,
+                              title="offset along a transient through codes 1023, 440 and 44")
     time = table["time"]
-    if time[-1] < plan[-1][4] * 1e-3 * (1 - 1e-6):
-        raise RuntimeError(f"the transient ended at {time[-1]:g} s")
     vos = table["v(vout)"] - table["v(vin)"]
     for code, label, _, start_ms, end_ms in plan:
         start, end = start_ms * 1e-3, end_ms * 1e-3
-        for tail in TAILS:
-            mean_tail = settling.window_mean(time, table[tail], start, end)
-            if mean_tail < 0.1e-9:
-                raise RuntimeError(f"code {code}: {tail} carries {mean_tail:g} A on average, the filter is not live")
+        try:
+            settled.check_live(table, start, end)
+            found = settled.check_settled(table, start, end, vout_limit=float("inf"))
+        except RuntimeError as failure:
+            raise RuntimeError(f"code {code}: {failure}") from None
         offset = settling.window_mean(time, vos, start, end)
         drift = settling.window_drift(time, vos, start, end)
         # Every settled sample with live tails is counted, however large: samples at tt settled
@@ -84,6 +63,7 @@ def main():
                                f"over the window, so it has not settled")
         print(f"vos_{label}_mv = {offset * 1e3:.5g}")
         print(f"drift_{label}_mv = {drift * 1e3:.4g}")
+        print(f"vds_drift_{label}_pct = {max(abs(found[cell]) for cell in settled.CELLS) * 100:.3g}")
     return 0
 
 

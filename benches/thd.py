@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """THD of VOUT at 300 mV peak and 10 Hz, with the corner set to the code nearest 40 Hz.
 
-The sine runs at the end of a transient that powers up at code 1023 and then writes the 40 Hz code,
-because the operating point of that code, seeded from a DC path, fell back.
+The sine runs at the end of a transient that powers up at code 1023 and then writes the 40 Hz code.
 """
 import math
 import os
@@ -10,10 +9,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "post"))
-import ac  # noqa: E402
+import settled  # noqa: E402
 import spice_run  # noqa: E402
-import startup  # noqa: E402
 import thd  # noqa: E402
 
 TARGET_HZ = 40
@@ -45,19 +44,18 @@ wrdata thd_vout.txt v(vout)
 .end
 """
 
-TAILS = " ".join(f"@n.xdut.{cell}.xm29.nsg13_hv_nmos[ids]" for cell in startup.CELLS)
+TAILS = " ".join(settled.tail(cell) for cell in settled.CELLS)
 
 
 def board(fields, code):
     """The power-up board with the code written at WRITE_MS and the sine added to VIN at SINE_MS."""
-    ramp = f"VINS vin_source 0 {startup.rising('2.1')}"
-    supplies = startup.supplies().replace(
+    ramp = f"VINS vin_source 0 {settled.rising('2.1')}"
+    supplies = settled.supplies().replace(
         ramp, ramp.replace("vin_source", "vin_ramp") +
         f"\nVSIN vin_source vin_ramp sin(0 {AMPLITUDE} {FREQUENCY} {SINE_MS}m)")
     if "VSIN" not in supplies:
         raise RuntimeError("the input source of the power-up board has changed")
-    return startup.BOARD.format(supplies=supplies, code_pins=startup.code_sequence([(WRITE_MS, code)]),
-                                **fields)
+    return settled.board(fields, settled.code_sequence([(WRITE_MS, code)]), supplies)
 
 
 def main():
@@ -66,8 +64,8 @@ def main():
 
     # CODE NEAREST 40 HZ
     # Gm is close to linear in code (the dac bench's steps), so the code scales from the top corner.
-    f_top, _ = ac.corner(folder, fields, ac.TOP, "thd_top", 0.1, 2e3)
-    code = min(ac.TOP, round(ac.TOP * TARGET_HZ / f_top))
+    f_top = settled.corner_frequency(folder, fields, settled.TOP_CODE, "thd_top")["f3db"]
+    code = min(settled.TOP_CODE, round(settled.TOP_CODE * TARGET_HZ / f_top))
 
     # SINE RECORD
     deck = DECK.format(code=code, board=board(fields, code), tails=TAILS, record=RECORD_START_MS,

@@ -43,7 +43,7 @@ Transconductor
 - **VDS loop unstable at code 1023.** The first cut had a differential loop gain of about 5400, a dominant pole near 75 Hz at the TIA output and a second pole near 25 to 30 kHz at the drains of M1/M2 (3 Mohm against the TIA input gates), so it crossed over at 117 kHz with -32 degrees of margin. The common-mode loop has two integrating nodes (TIA output and the tail node s) and had -13 degrees. A Miller capacitor alone fixed the common mode but not the differential loop, because the TIA's gm exceeded that of M3 and put a right-half-plane zero below crossover. The fix halves the TIA current (I_B = 7/8 I_tune with R doubled), degenerates the TIA inputs by 1.5 R, which cuts its gm at high codes and hardly at low ones, and puts 15 pF of cap_cmim on s, which only the common mode sees. The least margin at tt is now 56 degrees (``stability`` bench, differential at code 1023).
 - **Common-mode margin fell as the TIA output cap grew.** At code 16, 0.6 to 2.4 pF on the TIA outputs gave 43 degrees, 5.4 pF 33 degrees and 9.6 pF 24 degrees. The large cap on s sets the common-mode dominant pole instead.
 - **Device count.** Stacks of 10 um segments gave 310 devices a cell, and operating points of minutes. Fewer, longer-drawn segments brought it to 118 MOS, and one cell now converges by gmin stepping in about 5 s.
-- **Loop-gain bench.** The first bench held the open copy's TIA output with a controlled source at a forced DC point, and that copy's operating point never converged. The open copy now keeps its own DC loop, and a 1 GF bench capacitor holds its TIA outputs at AC ground.
+- **Loop-gain bench.** The first bench held the open copy's TIA output with a controlled source at a forced DC point, and that copy's operating point never converged. A 1 GF bench capacitor then held the TIA outputs at AC ground while the open copy kept its own DC loop, but in a transient operating point from 0 V that capacitor keeps oa at VDD. A voltage source at the closed copy's oa left the open copy's drains 265 mV away at tt, because with its loop open at DC they follow any error in oa with the loop gain. A third cell with its loop closed and no AC input (XHOLD) now drives the open copy's TIA outputs through unity-gain controlled sources, so they follow its power-up and sit at AC ground, and the open copy's drains end within 3 uV of the closed copy's. The four margins at tt, ss_70c_3v0 and ff_0c_3v6 are those of the 1 GF bench at Newton's operating point within 0.01 degree.
 - **Results across ngspice analyses.** ``let`` vectors of one analysis are not visible after the next one, so benches keep per-code results in ``set`` variables.
 - **The reported dead state was mostly the fallback.** One cell with bench bias at INP = 2.1 V and INN = 0 V has no Newton solution from scratch, and the 10 us transient fallback reads a = 0.05 V, b = 0.46 V, s = 0.015 V and 52 nA of tail, the figures first taken for a latched state. In that state the TIA inputs carry pA while XM0 still sources 200 nA into capacitors, so it is no DC solution. The checks that count are a sweep that starts from the balanced point and a transient from the collapsed state.
 - **Limit cycle with one pair device weak.** At code 1023 a step to 0.8 V of differential input left b cycling from 0.48 to 1.06 V near 50 kHz. The weak device still conducts in subthreshold at a high output resistance, so its drain is loaded by capacitance alone while oa or ob integrates, and that side's loop holds two integrators. A 2 Mohm zero resistor in series with CA and CB changed nothing. R_X, two rhigh halves of about 5 Mohm between a and b, ties the weak drain to the regulated one. It carries no current at balance or in common mode. The 0.8 V step now leaves 0.5 to 0.6 mV p-p (``step`` bench, tt), 20 Mohm still rang, and the differential margin at code 1023 rose from 56 to 74 degrees as its loop gain halved. A TIA offset now also drives its voltage over R_X into the output, which adds about 30 % to the TIA's share of the input offset.
@@ -51,7 +51,60 @@ Transconductor
 - **Wake-up detector that overshot.** A first detector pulled oa and ob down whenever copies of M3 and M4 carried little current. At code 16 it drove oa to 2.2 V and s to 2.2 V with the pair cut off, and recovery took many milliseconds because s carries 15 pF. A detector whose node switched from rail to rail then broke the operating point at ss_0c_3v0. The detector now works in current mode from s: an nMOS conducts only while s is below about 0.13 V, under the common-mode floor, and its current is mirrored into sinks on oa and ob, so its pull fades as s rises and no node switches.
 - **Code 16 step residue was slow settling.** The 27 to 31 mV p-p that a step left at code 16 after 300 us was a monotonic drift of a, b and s with a time constant of about 1.7 ms at tt, because the pair's excess current on the 15 pF of s is small there. The step bench reads code 16 4 ms after the step.
 - **dmr sweeps solved from scratch.** The first dmr bench ran one DC sweep of the input for each code, and each sweep started at -0.8 V, where Newton had to find a point with one pair device off. At tt 30 points fell back, and at ff_0c_3v6 97. The bench now walks one DC path: from the solved point at code 1023 and zero input it takes the input out to +0.8 V, back, out to -0.8 V and back, then steps the code to 256, 64, 44 and 16 and repeats, so every point starts from the one before. On the schematic at tt it ran clean in 13 s and gave 270.3 mV (454.6 mV at code 1023, 40.5 % spread). Gm is a five-point least-squares slope, because a two-point difference turned about 1 pA of solver noise into 2.3 mV of range. On the extracted cell the same path fell back at 5 points at tt without ``gmin=1e-15`` (between codes 548 and 461, with the input at zero) and at 12 with it before the run was stopped, and a finer code ramp made it worse. The tail error that the bench prints, (I0 - 2 gm22 VDS) / (2 I22), takes VDS from the pair, so it includes the TIA's VDS offset as well as the path error.
-- **No operating point for one cell at ff_0c_3v6 below code 32 (open).** Gmin and source stepping fail at codes 16, 24 and 32 with the first cut and with the present cell, and the fallback state is collapsed (s at 17 mV). A transient from the collapsed state ends live (tail 4.86 nA, VDS 15 mV), and a nodeset of every cell node from that state converges, so a live DC solution exists. Nodesets of a subset of nodes, rshunt, KLU, gmin and more stepping did not help. The step and stability benches therefore give no figure at code 16 there.
+- **dmr from a slow transient sweep.** In the clean-clone sign-off run of commit 6aeaab3 the DC path of the dmr bench fell back at 6 points at tt on the extracted cell and did not finish in its 10 minutes at ss_0c_3v0 and ff_0c_3v6, so dmr had a figure at ss_70c_3v0 alone. Newton fails at single points of the path with the extracted cell, as in the other DC paths. The bench is now one transient from every node at 0 V (``uic``, ``trtol=1``). It powers up at code 1023 and steps the code to 256, 64, 44 and 16. At each code the input holds at zero, and the drifts of VDS, I0 and the output current (referred to the input) over the last quarter of the hold are printed and held under 0.1 %, 0.1 % and 0.1 mV. The input then goes to +0.8 V, ramps down to -0.8 V and up to +0.8 V, and returns to zero, at 0.8 V in 3 s at code 16, 1 s at code 64 and 0.5 s at codes 256 and 1023. Gm is the least-squares slope over +/-40 mV on a 1 mV grid of each ramp.
+
+  A first version read the outward legs from zero, as the DC path had. A leg that starts from rest lags by about 1 mV of input at code 16, and the two legs joined at zero then read Gm0 2 % low (0.2624 against 0.2679 nS) and the range at 290.8 mV against 270.3 mV (schematic, tt). Both ramps now pass zero at full rate. A lag moves each band edge outward on one ramp and inward on the other, so each side's edge is the mean of the two, and half their difference is printed as ``lag_CODE_mv`` and held under 2 mV. The largest lag is 0.75 mV, at code 16 and ss_0c_3v0. At half the sweep rate (``--at pace=2``) the lags halve and the least range moves by 0.10 mV at tt (271.14 to 271.04 mV) and by 0.04 mV at ss_0c_3v0, and no other code moves by more. At the band edge Gm / Gm0 falls by 0.05 to 0.09 % per mV, so even a lag of 0.75 mV on one ramp alone is under 0.7 % of the 10 % band.
+
+  Against the DC path of commit 077b519 on the schematic at tt (``git show 077b519:benches/dmr.sp`` in place of the deck, then ``signoff sim signoff/anntune.toml dmr --corner tt --schematic``), the DC path gives 270.3 mV at code 16, 454.6 mV at code 1023 and 40.5 % (7 s), and the transient 270.9 mV, 457.3 mV and 40.8 % (54 s). On the DC path's own record the 1 mV grid reads 270.7 and 454.5 mV, so the grid accounts for 0.4 mV at code 16. At code 1023 the DC path's output current runs low by up to 1.5 pA below 0.47 V and rejoins the transient's at 0.48 V. That is within its Newton tolerance, and it moves the band edge by about 3 mV. A transient with ``reltol=1e-6`` and ``abstol=1e-15`` gave 457.3 mV as well.
+
+  Coming out of overload at code 256, the extracted cell rings or enters a limit cycle between 0.66 and 0.75 V of input (tt, ss_0c_3v0, ff_0c_3v6), and at code 64 between 0.64 and 0.66 V at ss_0c_3v0. At tt a, b and s swing by about 40 mV with a period near 2 ms and decay. At ss_0c_3v0 VDS jumps between 62 and 143 mV within microseconds for as long as the input is in that band. The solver takes microsecond steps there, 16000 of the 49000 points at ss_0c_3v0. Long steps stopped there on "timestep too small": second-order gear at 5 ms, and backward Euler at 4 and 5 ms and once at 2 ms. Backward Euler with a 1 ms step ran at every corner and at half the rate. Overload recovery belongs to the step bench, and this one only has to get through it.
+
+  VDS is printed against R I_B at every code. I_B is 7/8 of the ITUNE current read at the bench's sink, and R is the drop from tail to tc over M1C's current, divided by 2.5 because RD = 1.5 R lies in the same path, so both follow the corner. The runs below are ``signoff sim signoff/gm_cell.toml dmr --corner CORNER`` on the extracted cell, with no fallback or stop in any log.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Range at 1023, 256, 64, 16
+       - Spread
+       - R
+       - VDS against R I_B, 1023 and 16
+       - Tail error, 44 and 16
+       - Run time
+     * - tt
+       - 457.3, 392.7, 350.1, 271.1 mV
+       - 40.7 %
+       - 2.91 Mohm
+       - +16.9 %, +78.6 %
+       - -2.06 %, -1.59 %
+       - 1.7 min
+     * - ss_0c_3v0
+       - 451.8, 398.7, 363.1, 313.8 mV
+       - 30.5 %
+       - 3.86 Mohm
+       - +12.4 %, +44.1 %
+       - -1.65 %, -1.18 %
+       - 3.4 min
+     * - ss_70c_3v0
+       - 502.5, 439.1, 386.1, 273.1 mV
+       - 45.6 %
+       - 1.97 Mohm
+       - +13.4 %, +92.1 %
+       - -1.32 %, -1.13 %
+       - 1.7 min
+     * - ff_0c_3v6
+       - 397.1, 355.7, 315.4, 251.0 mV
+       - 36.8 %
+       - 3.86 Mohm
+       - +22.0 %, +83.5 %
+       - -3.41 %, -2.44 %
+       - 1.9 min
+
+  The range misses 400 mV at every corner and the spread misses 25 %, both from the VDS error at low codes (VDS offset item below). With ``tail_only = 1`` the deck holds the input at zero and runs 1 ms legs, so a mismatch sample of ``make dmr_mismatch`` takes seconds and still visits codes 44 and 16. Of the first four samples at tt the first gave a tail error of -6.85 % at code 44 and -5.50 % at code 16, and the other three were refused at code 16, where I0 fell under 1 pA and VDS was still rising past 0.75 V in the window.
+- **No operating point for one cell at ff_0c_3v6 below code 32 (closed by transient operating points).** Gmin and source stepping fail at codes 16, 24 and 32 with the first cut and with the present cell, and the fallback state is collapsed (s at 17 mV). A transient from the collapsed state ends live (tail 4.86 nA, VDS 15 mV), and a nodeset of every cell node from that state converges, so a live DC solution exists. Nodesets of a subset of nodes, rshunt, KLU, gmin and more stepping did not help. With the extracted cell the Newton points converged there, and the step and stability benches now start from a transient operating point at every corner.
+- **No operating point at ss_0c_3v0.** In the clean-clone sign-off run of commit 6aeaab3 the stability and step benches fell back there at both codes. On one cell at code 1023 (scratch op decks of the extracted cell) dynamic gmin stepping stalls at a diagonal gmin of 6.7e-8 S, 15 Mohm on every node, true gmin stepping fails at its first step and source stepping below 0.1 % of the supplies, with ``gmin`` at 1e-15, 1e-13 or 1e-12 and with ideal bench current sources alike. The 10 us fallback is no DC solution but a cell whose bias lines are still charging. Against a power-up from 0 V, which is live after 0.3 ms, ITUNE is at 2.344 V (2.239 V), vb1 at 2.50 V (1.92 V), vb2 at 0.58 V (0.94 V) and the wake-up gate vg at 0.16 V (0.60 V), so M3C, M4C and XMSC are off and the pair has collapsed (a at 0.05 V against 0.98 V, s at 0.05 V against 0.55 V, 0.48 nA of tail against 416 nA). Nodesets of every cell node from the settled state converge in under a second, and so do nodesets of ITUNE alone or of vb1, vb2 and vcn, so the live point is a DC solution that Newton does not reach from scratch. A nodeset of ITUNE converges only at the settled voltage to nine digits, though (2.2392 V fails), so nodesets are no fix.
+
+  Both benches now take every operating point from an explicit transient from 0 V with no Newton before it (``optran 0 0 0``), 2 ms long at code 1023 and 50 ms at code 16, whose power-up settles to 0.2 mV in about 15 ms at ss_0c_3v0 and 40 ms at ss_70c_3v0. Each code first runs 0.5 or 5 ms from that state, and the figure is printed only if a, b and s move by less than 1 mV there, every tail carries more than 0.1 nA and VDS stays positive. The benches print the lengths, and ``benches/post/converged.py`` accepts a transient operating point only where a length is printed and no gmin or source stepping comes before it. At ss_0c_3v0 the least margin is then 58.4 degrees and step_ring 2.92 mV. At tt, ss_70c_3v0 and ff_0c_3v6 the margins move by under 0.01 degree and step_ring by 0.03 mV at most against the previous decks at Newton's operating point on the same netlists, the step through the slow settling that the code 16 steps read.
 - **Input sweeps to the rails (open).** With ``rshunt=1e13`` the two sweeps at code 1023 (tt) fall back at 5 points instead of 88, and the three wrong-sign points are exactly those fallbacks. At code 16 most points still fall back (72 in two outward sweeps, 14 minutes). The sweeps run outside CI (``make overload``).
 - **R_X costs offset (open).** With 1 mV between the TIA's a and s inputs, the input offset of one cell rises from 24.4 to 51.4 mV at code 16 and from 0.53 to 1.07 mV at code 1023 (tt), so R_X doubles the TIA's share of the offset budget. The offset rows at 30 samples decide whether this holds.
 - **VDS offset of about 3 mV (open).** At code 16 VDS is 8.2 mV against 4.5 mV from R I_B, so Gm is 30 % high there and the I0 generator, which works from R I_B, gives 3.3 nA where the real VDS needs 5.7 nA. The pair's overdrive is then too low, and the range falls from 453 mV at code 1023 to 271 mV at code 16 (``dmr`` bench, tt). The likely causes are the TIA's finite gain at low current and the unequal drain voltages of the TIA mirror (M2AD at 0.6 V against M2A at 2.5 V). A cascode on M2A is the next step, then the Wilson current retuned for the narrower pair.
@@ -62,7 +115,7 @@ Layout and extraction
 - **Extracted gm_cell with no operating point.** Magic writes every finger as its own transistor, so the flat extraction of gm_cell holds 816 MOS fingers and 3625 coupling capacitors. With it the stability bench spent more than five minutes in dynamic gmin stepping at its first operating point and was stopped. The same netlist without its capacitors solved in 2.8 s, and with only the couplings of 0.1 fF and more (1748 of them, 7696 of 7758 fF) in 5.5 s (scratch op decks, tt). We take the cause to be the sparse solver's pivoting among some 1900 tiny couplings. ``layout/merge_fingers.py`` now merges parallel fingers into one device with ng fingers, sums parallel couplings, leaves out those under 0.1 fF and gives each device its schematic name, so that benches can probe it. The configurations point their ``extracted`` key at its output.
 - **Code 16 fell back on the extracted cell.** With merged fingers the stability bench still fell back to a transient operating point at code 16, with and without the couplings. The same netlist with the schematic's two-segment resistors in place of the drawn 56 um bars converged, and so did the drawn bars with ``gmin=1e-15``. The drawn cell has 171 rhigh bars, each a separate device with junctions to the substrate. We take the cause to be the minimum conductance that ngspice puts at each device's junctions, which over that many bars is comparable to the nanoampere currents of code 16. Both configurations set ``gmin=1e-15``. With it the schematic's ac and stability figures at tt are unchanged (99.546 Hz, 2.055 Hz and 59.05 degrees in both runs), and the extracted cell gives 55.3 degrees (``signoff sim`` of the stability bench at tt with the layout key).
 - **0.86 pF more on the TIA outputs.** The extraction puts 862 fF between oa and VDD and 894 fF between ob and VDD, besides the 0.6 pF of XCA and XCB. A re-extraction with layers removed in turn traced 518 fF to the gate poly of M3, M5 and M5Q outside the channel over the n-well (280 of the 296 fingers are M3's, 0.3 um wide with a gate-contact head at both ends), 243 fF to the gate-contact Metal1 over the well and beside VDD, and under 2 fF to the MIM's own lead. ob's extra 31 fF is its Metal4 trunk, which runs 0.3 um from VDD's trunk for 186 um. The extra load slows the VDS loop (differential crossover at code 1023 from 35.8 to 25.6 kHz) and the least margin at tt falls from 59.0 to 55.3 degrees. Wider M3 fingers or gate contacts at one end would cut it, and the trunk order would make the two sides equal. Neither is drawn yet.
-- **Whole-filter DC path on the extracted cells (open).** With the three cells extracted, the ac bench at tt solved code 1023 (99.64 Hz, live), but its DC path of the selects from code 1023 to code 16 fell back at 2 of 51 points with ``gmin=1e-15``, at 3 without it, and at 4 with a step of 0.005 instead of 0.02 (scratch reruns of the path deck), so f0_bottom has no figure on the extracted cells. thd (0.241 %) and supply (5.42 uA) at tt are met on the extracted cells (``signoff sim signoff/anntune.toml thd --corner tt``, and ``supply``). In the clean-clone sign-off run of commit 6aeaab3 the extracted cells did better at two corners where the schematic had failed: the operating point at code 1023 converged at ss_70c_3v0 (f0 46.7 and 1.10 Hz), and the code 16 points of the stability and step benches converged at ff_0c_3v6 (55.2 degrees, 1.42 mV), both with ``gmin=1e-15``. At ss_0c_3v0 those two benches now fall back, and at ss_70c_3v0 the code 16 step leaves 6.11 mV against 5 mV, which fits the slower VDS loop.
+- **Whole-filter DC path on the extracted cells (closed by settled states).** With the three cells extracted, the ac bench at tt solved code 1023 (99.64 Hz, live), but its DC path of the selects from code 1023 to code 16 fell back at 2 of 51 points with ``gmin=1e-15``, at 3 without it, and at 4 with a step of 0.005 instead of 0.02 (scratch reruns of the path deck), so f0_bottom has no figure on the extracted cells. thd (0.241 %) and supply (5.42 uA) at tt are met on the extracted cells (``signoff sim signoff/anntune.toml thd --corner tt``, and ``supply``). In the clean-clone sign-off run of commit 6aeaab3 the extracted cells did better at two corners where the schematic had failed: the operating point at code 1023 converged at ss_70c_3v0 (f0 46.7 and 1.10 Hz), and the code 16 points of the stability and step benches converged at ff_0c_3v6 (55.2 degrees, 1.42 mV), both with ``gmin=1e-15``. At ss_0c_3v0 those two benches then fell back, and at ss_70c_3v0 the step bench left 6.11 mV against 5 mV, from the 0.8 V step at code 1023. Both benches now take their state from a transient operating point of their own (next section), and every whole-filter bench from a settled power-up (Whole filter, one way to a settled state).
 
 Whole filter
 ------------
@@ -113,4 +166,49 @@ Whole filter
 - **Seeded operating points of middle codes.** The THD code (411 at tt) was first reached along a DC path from code 1023 whose last point seeded a Sparse operating point. The path of 50 points fell back at three points; one of 200 points ran clean once and fell back at two points after the level shifter change. The seeded operating point fell back every time, with each of these tried at tt: nodesets on every node (ngspice ignores nodesets on the devices' internal nodes), ``itl1=1000``, a 2 ns ``uic`` transient first so that the devices start from the path's state, an ``alter`` of the path source to its end value followed by ``op`` in the same session (singular matrix, 16 minutes), and an ``op`` after a 20 ms power-up transient to code 97 with DC values on every source (it did not start from the transient's state, and fell back to a dead point). For the operating point at code 1023, ``noopiter`` and ``gminfactor=100`` left its time at about 68 s. The .ac that ran after the fallback did converge to a live point (40.1 Hz), so a live DC solution exists and Newton does not reach it from the seed. The thd and offset benches now take their points from one transient instead (next item).
 - **Operating points from a settled transient.** The offset bench powers up from 0 V at code 1023 with ``uic``, writes the 40 Hz code at 3 ms and the 4 Hz code at 42 ms, and reads VOUT - VIN over 10 ms after 5 / (zeta omega0) at each code, with the drift of the window's halves printed and held under 1 mV. The thd bench writes its code at 3 ms and starts the sine 29 ms later. A 200 us maximum step runs the whole record with ``trtol=1``: 350 ms of filter in 2.3 minutes at tt. On the first mismatch sample the transient gives -3.42 and 12.94 mV where the DC path gave -3.40 and 13.05 mV. Under mismatch the DC path's operating point at code 1023 had not converged after 20 minutes in 25 of 30 samples, while all 30 transients ran to their end.
 - **Offset under mismatch (open).** Read from settled transients at tt in the clean-clone CI run of commit 6de47ac (30 samples), the offset at the 40 Hz code has a mean of 42 mV and a sigma of 96 mV over 25 samples (-219 to 208 mV), and at the 4 Hz code a mean of 202 mV and a sigma of 459 mV (-714 to 1115 mV, four samples with VOUT at the rail about 1.1 V above VIN). Five samples were still moving by 2.6 to 18 mV in the last 10 ms of the 4 Hz record and gave no value. The limit is 60 mV at 3 sigma. With nominal devices the same transient (a scratch deck) gives -0.14 and -0.21 mV. The sizes point at the output path: M5, M6 and M9, M10 carry 1/28 of the pair's current on 30 um2 and 9 um2 of gate, so their mismatch, divided by a Gm of a few nS, is tens of millivolts at every code. The 4 Hz code's spread is about five times the 40 Hz one, so a part that grows as VDS falls (the TIA offset against VDS, doubled by R_X) adds to it. Neither share has been separated by a run yet.
-- **Trim at tt (open).** ``make trim`` at commit 6de47ac counted 327 at code 1023 and 7331 at code 42, and put 4 Hz at code 39 (4.21 Hz from .ac, 5.2 % high against 4 %) and 10 Hz at code 97 (9.68 Hz, 3.2 % low). With 200 points the DC path to code 97 now runs clean, but the one to the 40 Hz code (398) fell back at 5 points, so 40 Hz has no figure. The count reads the corner low by 2.2 % at code 512 and by about 4 % near code 40, so the test-mode measurement's own error grows towards low codes.
+- **One way to a settled state.** In the clean-clone sign-off run of commit 6aeaab3 the DC paths of the selects fell back at 2 to 21 points on the extracted cells, so f0, function, startup and dmr had no figure at tt and ss_0c_3v0, and ``make function`` failed after 29.8 minutes. Every whole-filter bench now takes its state from one power-up transient (``benches/lib/settled.py``): all nodes at 0 V with ``uic``, the code written as VDDD comes up, 10 ms for the bias, the VDS loops and the output mirrors, then 5 / (zeta omega0) at a low estimate of that code's corner (80 % of the corner at code 1023, scaled linearly with the code). VOUT and every VDS must then hold within 0.1 mV and 0.5 % over the last time constant, and every tail must carry current. The ac and function benches step VIN by 20 mV and fit the second-order step response (``benches/post/step_fit.py``) for f0 and Q, and the -3 dB corner follows from the two. A wait that falls short of 5 / (zeta omega0) of the fitted figures is run once more, longer. At code 1023 and tt the fit gives 99.355 Hz where .ac at Newton's operating point gives 99.64 Hz (0.285 %), and code 16 gives 2.029 Hz (``signoff sim signoff/anntune.toml ac --corner tt``, 3.4 minutes). At ss_0c_3v0, where the path had fallen back, it gives 123.2 and 2.22 Hz, and at ss_70c_3v0 46.6 and 1.04 Hz (2.6 minutes each).
+- **Count run stopped at DONE.** The count transient ran to a fixed 29 ms at a 2 us step, about 11 minutes at tt. DONE is now bridged to an analog node only to stop the run once the count is complete (18.6 ms at tt), and START comes at 2 ms, after READY. ``make function`` printed COUNT = 655, 48.60 Hz from the count and 49.74 Hz from the step response (2.30 %) in 5.3 minutes at tt, while other simulations shared the machine. A 4 us step gave the same count in 2.9 minutes, but 2 us is kept because it is the step that ran clean at every corner under d_cosim.
+- **Start-up reference from the same run.** The startup bench compared each VDS with a Newton operating point at the same code, and at code 16 that point fell back at three corners. The reference is now the mean of each VDS over the last 4 ms of the same run, whose drift must stay under 0.5 %. At code 16 VDS overshoots to 10.1 mV 8 ms after VDD, falls to 7.87 mV at 12 ms and holds 8.06 mV from 16 ms (tt), so a 20 ms record left the case with VDDD 2 ms late still moving by 0.72 % over its last 4 ms. At ss_70c_3v0 VDS at code 16 rises to 8.03 mV at 12 ms, falls to 5.59 mV at 20 ms and was still rising by 1.9 % over 21 to 25 ms. Code 16 cases now run for 45 ms after VDD and code 1023 cases for 15 ms, plus the delay of a late VDDD or a late code. With a 20 us or 10 us maximum step the case with VDDD 2 ms late stopped on "timestep too small" at node iref as VDDD came up (2.13 ms, tt), and 5 us ran to its end. The step response at code 34 of the trim bench stopped the same way at 27 us, during the supply ramp, at ss_0c_3v0 with a 0.68 ms maximum step. Every supply ramp of the power-up benches now has a PWL corner every 2 us, and each corner is a breakpoint, so the step stays short while a supply comes up and grows afterwards. With those ramps the late-VDDD case ran at a 20 us maximum step (12.0 ms, as at 5 us, tt) and code 34 at ss_0c_3v0 ran to its end (4.27 Hz), and every case now uses 20 us.
+- **Trim at every corner (open).** The trim bench now runs the tester's two counts in event-light transients. It drives TM, PH, HOLD and CEN through kit buffers on a schedule fixed from a planned count, releases each HOLD on a clock edge, and forms COUNT = ceil(t1/T) + ceil(t2/T) - 1 from the crossings of CMPO. The corners at the trimmed codes come from the settled step response. At tt it counts 327 at code 1023 and 7339 at code 42, where ``make trim`` with the logic in d_cosim counted 327 and 7331 on the schematic. With a 10 us maximum step in place of 20 us the count at code 1023 stayed at 327 and the one at code 42 moved by one count, which moves no trimmed code, and 40 us gave the same counts as 20 us. Each corner takes 10 to 12 minutes on one core (``signoff sim signoff/anntune.toml trim --corner CORNER``):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Counts at code 1023 and at the second code
+       - Codes for 4, 10 and 40 Hz
+       - Corners at those codes
+       - Error
+       - Count against the corner, code 1023 and second code
+     * - tt
+       - 327, 7339 at code 42
+       - 39, 97, 399
+       - 4.209, 9.699, 38.73 Hz
+       - 5.21 %
+       - -2.0 %, -3.6 %
+     * - ss_70c_3v0
+       - 695, 7504 at code 89
+       - 84, 211, 885
+       - 4.150, 9.843, 40.38 Hz
+       - 3.75 %
+       - -1.8 %, -2.4 %
+     * - ff_0c_3v6
+       - 176, 7069 at code 23
+       - 20, 51, 208
+       - 4.308, 9.678, 37.30 Hz
+       - 7.70 %
+       - -2.3 %, -6.5 %
+     * - ss_0c_3v0
+       - 264, 7718 at code 34
+       - 33, 83, 333
+       - 4.132, 9.980, 39.78 Hz
+       - 3.29 %
+       - -2.2 %, -3.4 %
+
+  We found three causes, all in gm_cell as built. First, the count reads the corner low, and more so at low codes, because G2's Gm at the 300 mV test step is below its small-signal Gm. With a 150 mV step the count at tt reads 0.8 % low at code 1023 and 1.4 % at code 42 (scratch reruns of both count decks). The 4 Hz code sits next to the second count, so it takes that error and up to half a code step.
+
+  Second, Gm per code is flat above code 400 and rises towards the bottom codes, which is the VDS error of the low codes. At tt the corner per code is 0.0971 Hz at codes 1023 and 399, 0.1000 Hz at 97 and 0.1071 Hz at 42. A line through the two counts cannot follow that bend, so it overestimates the corner per code between them and puts 10 and 40 Hz low.
+
+  Third, at ff_0c_3v6 the HOLD does not cover the code step from 1023 to 23. The step lifts G2's tail node s from 0.77 to 2.26 V, and its 15 pF then slews at the 6.8 nA tail current through its final 1.17 V down to 0.05 V, so VDS is 0.1 mV against 14.3 mV when HOLD ends. VDS recovers about 4 ms into the first ramp, which then runs 36.0 ms against 34.7 ms for the second, and the count is 7069 where a part powered up at code 23 counts 6933 (scratch decks with G2's nodes saved). One code step is 5 % there.
+
+  The fix is gm_cell revision B. VDS within 2 % of R I_B removes the bend and the extra compression at low codes, and DIV4 moves the 4 Hz point to code 88 or above, where a code step is at most 1.1 % and the tail current that slews s is four times larger. Until then only a longer HOLD would cover the code step at ff_0c_3v6.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and on the kit's model cards, and ran no simulation. A second reading of the plan added cases C1 to C6. The first transistor-level cut was then run as it landed, and a reading of the new start-up plan added R10 to R20. The table keeps each failing case, its severity, the fix and the run that covers it now. Where nothing covers a case yet, the table says so and the item stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and on the kit's model cards, and ran no simulation. A second reading of the plan added cases C1 to C6. The first transistor-level cut was then run as it landed, and a reading of the new start-up plan added R10 to R20. The clean-clone sign-off run of commit 6aeaab3 and a reading of its results added R21 to R29, of which R22, R23 and R26 to R29 concern the next revision of gm_cell. The table keeps each failing case, its severity, the fix and the run that covers it now. Where nothing covers a case yet, the table says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it and who were given only the
      - Fixed trim codes of 96 and 1023 put 4 Hz at code 24 at ff_0c_3v6, so the line fit extrapolates and multiplies count quantisation, comparator delay and Gm curvature (up to 22 %).
      - serious
      - The second code is chosen per part from the count at 1023, and 1/(code COUNT) is fitted against code.
-     - ``trim`` bench (``benches/trim.py``, one transient with both counts, then .ac at the three codes), outside CI as ``make trim`` because it takes about an hour a corner. Its one run, at tt with commit 6de47ac, put 4 Hz 5.2 % high and 10 Hz 3.2 % low, and the 40 Hz code had no figure. The other corners are not run.
+     - ``trim`` row at every corner in CI (R24). The record with the logic in d_cosim stays outside CI as ``make trim``.
    * - R2
      - The offset budget was closed at the typical corner only. At the 4 Hz code of ff_0c_3v6 the cell's VDS is 9.3 mV and the same TIA error gives 73 to 86 mV.
      - serious
@@ -26,12 +26,12 @@ The plan was read by reviewers who had no part in it and who were given only the
      - With the Wilson current a fixed copy of IREF, g0/beta scales as beta^-1/2 and the range falls to 362 to 377 mV at the cold corners.
      - serious
      - V0 - Vtn held over corners, or g0/beta sized at ff_0c_3v6.
-     - ``dmr`` bench at every corner in both sign-off configurations, codes 16 to 1023 along one DC path. On the schematic it gave 270 mV at code 16 and 454.6 mV at code 1023 at tt (``signoff sim``). On the extracted cell the path falls back, so there is no figure yet.
+     - ``dmr`` bench at every corner in both sign-off configurations, from a slow transient sweep of the input at codes 16 to 1023. On the extracted cell the least range is 251.0 mV (ff_0c_3v6) to 313.8 mV (ss_0c_3v0), each at code 16, against 397.1 to 502.5 mV at code 1023 (``signoff sim signoff/gm_cell.toml dmr``), so the cold corners no longer set the range and the code 16 shortfall of R22 does.
    * - R4
      - At code 16 the tail is 2 (I21 - I22), a 2 % difference of two currents near 50 nA, so a 0.5 % path error uses the whole DMR spread.
      - serious
      - Cascoded subtraction at equal drain voltages, replicas sized for a 0.2 % path error.
-     - ``dmr`` prints I0 at codes 16 and 44 against 2 beta (V0 - Vtn) VDS, 3.27 against 5.71 nA at code 16 (tt, schematic). Mismatch at code 16 is C4.
+     - ``dmr`` prints the tail error at codes 16 and 44 against 2 beta (V0 - Vtn) VDS, -1.59 and -2.06 % at tt on the extracted cell, and the VDS error against R I_B at each code (+78.6 % at code 16, tt). Mismatch at code 16 is C4.
    * - R5
      - A GQ cell at 17/12 of the tuning current broke headroom, supply and Q, and had no stability run.
      - moderate
@@ -91,7 +91,7 @@ The plan was read by reviewers who had no part in it and who were given only the
      - Gmin and source stepping fail for the whole filter, and the benches read ngspice's 10 us fallback state (VBN at 0.11 V, gain_dc of -95.6 dB) as the operating point.
      - serious
      - The gate-line loop in bias_gen lets Newton converge at code 1023. Low codes are reached along a DC sweep of the selects from code 1023. Any log with a fallback or a stopped transient is refused.
-     - ``benches/post/converged.py`` as the post of every deck bench, and the same check in every command bench (``benches/spice_run.py``); ``ac`` and ``startup`` take low codes from the DC path, and ``offset`` and ``thd`` from a settled transient from power-up (R15).
+     - ``benches/post/converged.py`` as the post of every deck bench, and the same check in every command bench (``benches/spice_run.py``). Every whole-filter bench now takes its state from a settled transient from power-up (R21), and the DC paths of the selects are gone.
    * - R11
      - VBN charged at 54 V/s from the 11 nA branch, so the tuning currents flowed 8 ms after VDD.
      - serious
@@ -142,3 +142,18 @@ The plan was read by reviewers who had no part in it and who were given only the
      - serious
      - R_X between the pair drains gives a weak side's drain a resistive path.
      - ``step_ring`` row (``step`` bench, 0.2, 0.4 and 0.8 V and one input at VSS, codes 16 and 1023, every corner).
+   * - R21
+     - Seventeen corner figures of the locked rows were missing, because benches reached low codes along Newton paths that fell back.
+     - serious
+     - Every whole-filter bench powers up from 0 V, writes its code, waits 5 / (zeta omega0) and checks VOUT and every VDS settled and every tail live (``benches/lib/settled.py``). f0 and Q come from a fit of the response to a 20 mV input step, which agrees with .ac at Newton's operating point within 0.285 % at code 1023 and tt.
+     - ``f0_top``, ``f0_bottom``, ``function`` and ``startup`` at every corner, and the ``ac_methods`` row at tt, in every sign-off run.
+   * - R24
+     - The trim row had no bench in CI, because the count under d_cosim takes about an hour a corner.
+     - serious
+     - The trim bench forms the count from the comparator's crossing times with the logic's own formula in event-light test-mode transients, then reads the corner at the three trimmed codes from step responses.
+     - ``trim`` row at every corner in every sign-off run.
+   * - R25
+     - ``make function``, the main job, gave no figure after 29.8 minutes.
+     - serious
+     - The count run stops when DONE rises, and the corner comes from the step response (R21).
+     - ``function_tt`` and ``function`` rows; ``make function`` at tt printed its three figures in 5.3 minutes.

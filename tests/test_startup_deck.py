@@ -26,14 +26,20 @@ def test_code_late_writes_after_the_supply():
 
 def test_inputs_held_at_each_rail():
     low, _ = startup.board(FIELDS, 16, "vin_low")
-    assert "VINS vin_source 0 PWL(0 0 1000u 0 1010u 2.1)" in low
+    assert "VINS vin_source 0 PWL(0 0 1000u 0 1002u 0.42 " in low
+    assert " 1008u 1.68 1010u 2.1)" in low
     high, _ = startup.board(FIELDS, 1023, "vin_high")
-    assert "VINS vin_source 0 PWL(0 0 10u 0 110u {vdd} 1000u {vdd} 1010u 2.1)" in high
+    assert "VINS vin_source 0 PWL(0 0 10u 0 12u {vdd*0.02} " in high
+    assert " 110u {vdd} 1000u {vdd} 1010u 2.1)" in high
     late, _ = startup.board(FIELDS, 16, "vddd_late")
-    assert "VDDD vddd 0 PWL(0 0 2110u 0 2210u {vddd})" in late
+    assert "VDDD vddd 0 PWL(0 0 2110u 0 2112u {vddd*0.02} " in late
+    assert " 2210u {vddd})" in late
 
 
-def test_operating_point_board_is_steady():
-    text, _ = startup.board(FIELDS, 1023, None)
-    assert "PWL" not in text
-    assert "VDD vdd 0 {vdd}" in text
+def test_normal_case_ramps_every_supply():
+    text, start = startup.board(FIELDS, 1023, "normal")
+    assert start is None
+    for line in ("VDD vdd 0 PWL(0 0 10u 0 12u {vdd*0.02} ", "VDDD vddd 0 PWL(0 0 10u 0 12u {vddd*0.02} ",
+                 "IREF iref_supply iref PWL(0 0 10u 0 12u 2e-09 "):
+        assert line in text
+    assert "108u 9.8e-08 110u 100n)" in text

@@ -1,35 +1,5 @@
-"""A DC path through tuning codes, so low codes start from the solved operating point of a high one."""
+"""Node voltages of a solved operating point, written as nodesets that seed the next one."""
 import re
-
-SELECTS = [f"t{k}" for k in range(15)] + [f"b{k}" for k in range(6)]
-
-
-def levels(code):
-    """Select levels of a code, 0 or 1, in SELECTS order."""
-    if not 0 <= code <= 1023:
-        raise ValueError(f"code {code} outside 0 to 1023")
-    return [int(code // 64 > k) for k in range(15)] + [code >> k & 1 for k in range(6)]
-
-
-def select_sources(codes, control="vpath"):
-    """Select pins driven from a swept control voltage: at control = k the pins read codes[k] exactly.
-
-    Between two codes every changing select moves linearly, so each sweep point starts from the
-    solved point before it.
-    """
-    if len(codes) < 1:
-        raise ValueError("no codes")
-    lines = []
-    for index, name in enumerate(SELECTS):
-        points = [levels(code)[index] for code in codes]
-        expression = f"{points[0]}"
-        for step in range(1, len(points)):
-            change = points[step] - points[step - 1]
-            if change:
-                expression += f" + {change} * min(max(v({control}) - {step - 1}, 0), 1)"
-        lines.append(f"B{name} {name}_path 0 V = {{vddd}} * ({expression})")
-        lines.append(f"R{name} {name}_path {name} 1k")
-    return "\n".join(lines)
 
 
 def read_ascii_raw(path):

@@ -75,13 +75,13 @@ Other figures at tt:
 
 The project needs `signoff`, the machine's sign-off command, and is judged by it alone: `signoff run signoff/anntune.toml` runs every bench at the four corners of `signoff/anntune.limits.toml` and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Every bench takes its operating point from a converged DC solution or from the settled end of a transient, and a run whose ngspice log shows a fallback ("Transient op started") or a stopped transient is refused. The ac, function and startup benches reach codes below 1023 along a DC sweep of the DAC selects from the solved point at code 1023 (`benches/code_path.py`). The offset and thd benches power up from 0 V at code 1023, write their codes, and read after 5 / (zeta omega0) at each code with VOUT's drift printed, because under mismatch the DC point did not converge and a seeded point at the 40 Hz code fell back. Transients that include power-up start from all nodes at 0 V.
+Every bench takes its operating point from a converged DC solution or from the settled end of a transient, and a run whose ngspice log shows a fallback ("Transient op started") or a stopped transient is refused. Every whole-filter bench (ac, function, startup, trim, offset, thd) takes its state from power-up, as the part does (`benches/lib/settled.py`): all nodes at 0 V, the code written, the filter settled for 5 / (zeta omega0) at that code, with the drift of VOUT and of each VDS over the last time constant printed and held, and every tail checked live. The corner frequency comes from a fit of the response to a 20 mV step of VIN (`benches/post/step_fit.py`). At code 1023 and tt, where Newton finds the operating point, the ac bench also runs .ac there and prints both figures (row `ac_methods`, 0.5 % at most).
 
 Other tools used: ngspice 45 with the kit's OSDI models, Magic (layout and extraction), KLayout's Python module (the layout plot and the rhigh layers), Icarus Verilog (for the logic in ngspice's d_cosim and for the RTL tests), Python 3 with NumPy and pytest.
 
 ## Use
 
-Set up and run the main job (the whole circuit with its logic at the typical corner, printing COUNT and the corner frequency):
+Set up and run the main job (the whole circuit with its logic at the typical corner, printing COUNT, the corner frequency that the count gives and the corner frequency from the step response, in about 5 minutes on one core):
 
     make function
 
@@ -89,6 +89,6 @@ Pass the tests (measurement scripts and the RTL):
 
     make test
 
-Both install the Python packages they import (`requirements.txt`) on first use. `make bench BENCH=ac CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. Longer records run outside CI: `make powerup` (20 ms power-up at tt), `make hold` (settling after a code step, which sets HOLD_CYCLES), `make overload` (gm_cell input sweeps to both rails) and `make crossings` (block benches at the crossings). `make layout` builds and extracts the gm_cell layout, and `make layout_plot` draws its PNG. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
+Both install the Python packages they import (`requirements.txt`) on first use. `make bench BENCH=ac CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. Longer records run outside CI: `make trim` (the trim with the logic in d_cosim, about an hour a corner), `make powerup` (20 ms power-up at tt), `make hold` (settling after a code step, which sets HOLD_CYCLES), `make overload` (gm_cell input sweeps to both rails) and `make crossings` (block benches at the crossings). `make layout` builds and extracts the gm_cell layout, and `make layout_plot` draws its PNG. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
 
 The `.ci/run` of commit 6aeaab3 took 56 minutes on 8 cores. On 2 cores it would exceed CI's 120 minutes.
