@@ -56,8 +56,8 @@ def main():
     board = ac.BOARD.format(**fields)
     raw = folder / "noise_seed.raw"
     spice_run.run(folder, "noise_seed", SEED_DECK.format(code=CODE, board=board, raw=raw.name, **fields))
-    seeds = seeds.nodesets(seeds.read_ascii_raw(raw))
-    deck = NOISE_DECK.format(code=CODE, board=board, nodesets=seeds, live=ac.LIVE, **fields)
+    nodesets = seeds.nodesets(seeds.read_ascii_raw(raw))
+    deck = NOISE_DECK.format(code=CODE, board=board, nodesets=nodesets, live=ac.LIVE, **fields)
     found = spice_run.read_figures(spice_run.run(folder, "noise", deck), ["live", "vn_uv"])
     if found["live"] != 1:
         raise RuntimeError("the filter is not live at its operating point")

@@ -168,7 +168,7 @@ Whole filter
 - **Offset under mismatch (open).** Read from settled transients at tt in the clean-clone CI run of commit 6de47ac (30 samples), the offset at the 40 Hz code has a mean of 42 mV and a sigma of 96 mV over 25 samples (-219 to 208 mV), and at the 4 Hz code a mean of 202 mV and a sigma of 459 mV (-714 to 1115 mV, four samples with VOUT at the rail about 1.1 V above VIN). Five samples were still moving by 2.6 to 18 mV in the last 10 ms of the 4 Hz record and gave no value. The limit is 60 mV at 3 sigma. With nominal devices the same transient (a scratch deck) gives -0.14 and -0.21 mV. The sizes point at the output path: M5, M6 and M9, M10 carry 1/28 of the pair's current on 30 um2 and 9 um2 of gate, so their mismatch, divided by a Gm of a few nS, is tens of millivolts at every code. The 4 Hz code's spread is about five times the 40 Hz one, so a part that grows as VDS falls (the TIA offset against VDS, doubled by R_X) adds to it. Neither share has been separated by a run yet.
 - **One way to a settled state.** In the clean-clone sign-off run of commit 6aeaab3 the DC paths of the selects fell back at 2 to 21 points on the extracted cells, so f0, function, startup and dmr had no figure at tt and ss_0c_3v0, and ``make function`` failed after 29.8 minutes. Every whole-filter bench now takes its state from one power-up transient (``benches/lib/settled.py``): all nodes at 0 V with ``uic``, the code written as VDDD comes up, 10 ms for the bias, the VDS loops and the output mirrors, then 5 / (zeta omega0) at a low estimate of that code's corner (80 % of the corner at code 1023, scaled linearly with the code). VOUT and every VDS must then hold within 0.1 mV and 0.5 % over the last time constant, and every tail must carry current. The ac and function benches step VIN by 20 mV and fit the second-order step response (``benches/post/step_fit.py``) for f0 and Q, and the -3 dB corner follows from the two. A wait that falls short of 5 / (zeta omega0) of the fitted figures is run once more, longer. At code 1023 and tt the fit gives 99.355 Hz where .ac at Newton's operating point gives 99.64 Hz (0.285 %), and code 16 gives 2.029 Hz (``signoff sim signoff/anntune.toml ac --corner tt``, 3.4 minutes). At ss_0c_3v0, where the path had fallen back, it gives 123.2 and 2.22 Hz, and at ss_70c_3v0 46.6 and 1.04 Hz (2.6 minutes each).
 - **Count run stopped at DONE.** The count transient ran to a fixed 29 ms at a 2 us step, about 11 minutes at tt. DONE is now bridged to an analog node only to stop the run once the count is complete (18.6 ms at tt), and START comes at 2 ms, after READY. ``make function`` printed COUNT = 655, 48.60 Hz from the count and 49.74 Hz from the step response (2.30 %) in 5.3 minutes at tt, while other simulations shared the machine. A 4 us step gave the same count in 2.9 minutes, but 2 us is kept because it is the step that ran clean at every corner under d_cosim.
-- **Start-up reference from the same run.** The startup bench compared each VDS with a Newton operating point at the same code, and at code 16 that point fell back at three corners. The reference is now the mean of each VDS over the last 4 ms of the same run, whose drift must stay under 0.5 %. At code 16 VDS overshoots to 10.1 mV 8 ms after VDD, falls to 7.87 mV at 12 ms and holds 8.06 mV from 16 ms (tt), so a 20 ms record left the case with VDDD 2 ms late still moving by 0.72 % over its last 4 ms. At ss_70c_3v0 VDS at code 16 rises to 8.03 mV at 12 ms, falls to 5.59 mV at 20 ms and was still rising by 1.9 % over 21 to 25 ms. Code 16 cases now run for 45 ms after VDD and code 1023 cases for 15 ms, plus the delay of a late VDDD or a late code. With a 20 us or 10 us maximum step the case with VDDD 2 ms late stopped on "timestep too small" at node iref as VDDD came up (2.13 ms, tt), and 5 us ran to its end. The step response at code 34 of the trim bench stopped the same way at 27 us, during the supply ramp, at ss_0c_3v0 with a 0.68 ms maximum step. Every supply ramp of the power-up benches now has a PWL corner every 2 us, and each corner is a breakpoint, so the step stays short while a supply comes up and grows afterwards. With those ramps the late-VDDD case ran at a 20 us maximum step (12.0 ms, as at 5 us, tt) and code 34 at ss_0c_3v0 ran to its end (4.27 Hz), and every case now uses 20 us.
+- **Start-up reference from the same run.** The startup bench compared each VDS with a Newton operating point at the same code, and at code 16 that point fell back at three corners. The reference is now the mean of each VDS over the last 4 ms of the same run, whose drift must stay under 0.5 %. At code 16 VDS overshoots to 10.1 mV 8 ms after VDD, falls to 7.87 mV at 12 ms and holds 8.06 mV from 16 ms (tt), so a 20 ms record left the case with VDDD 2 ms late still moving by 0.72 % over its last 4 ms. At ss_70c_3v0 VDS at code 16 rises to 8.03 mV at 12 ms, falls to 5.59 mV at 20 ms and was still rising by 1.9 % over 21 to 25 ms. Code 16 cases now run for 45 ms after VDD and code 1023 cases for 15 ms, plus the delay of a late VDDD or a late code. With a 20 us or 10 us maximum step the case with VDDD 2 ms late stopped on "timestep too small" at node iref as VDDD came up (2.13 ms, tt), and 5 us ran to its end. The step response at code 34 of the trim bench stopped the same way at 27 us, during the supply ramp, at ss_0c_3v0 with a 0.68 ms maximum step. Every supply ramp of the power-up benches now has a PWL corner every 2 us, and each corner is a breakpoint, so the step stays short while a supply comes up and grows afterwards. With those ramps the late-VDDD case ran at a 20 us maximum step (12.0 ms, as at 5 us, tt) and code 34 at ss_0c_3v0 ran to its end (4.27 Hz), and every case now uses 20 us. In the first clean-clone sign-off run of these benches the step response at code 16 stopped again at ss_0c_3v0, at 1.08 ms with its 1 ms maximum step, on "timestep too small" at the reference clamp, while the bias and the cells came up. VCM's bench source now also has a corner every 20 us, at a constant 2.1 V, until 10 ms after VDD, so the step stays under 20 us until the cells are up and grows to its maximum afterwards. The same point then ran to its end (2.226 Hz, scratch rerun of the ac bench's step at ss_0c_3v0).
 - **Trim at every corner (open).** The trim bench now runs the tester's two counts in event-light transients. It drives TM, PH, HOLD and CEN through kit buffers on a schedule fixed from a planned count, releases each HOLD on a clock edge, and forms COUNT = ceil(t1/T) + ceil(t2/T) - 1 from the crossings of CMPO. The corners at the trimmed codes come from the settled step response. At tt it counts 327 at code 1023 and 7339 at code 42, where ``make trim`` with the logic in d_cosim counted 327 and 7331 on the schematic. With a 10 us maximum step in place of 20 us the count at code 1023 stayed at 327 and the one at code 42 moved by one count, which moves no trimmed code, and 40 us gave the same counts as 20 us. Each corner takes 10 to 12 minutes on one core (``signoff sim signoff/anntune.toml trim --corner CORNER``):
 
   .. list-table::

@@ -18,6 +18,7 @@ TOP_CODE = 1023
 RAMP_START_US = 10
 RAMP_US = 100
 RAMP_POINT_US = 2
+GUIDE_POINT_US = 20    # corners of VCM's source while the bias and the cells come up
 CELLS_UP_MS = 10       # bias, VDS loops and output mirrors, the startup row's own limit
 Q_PLAN = 1 / math.sqrt(2)
 PLAN_MARGIN = 0.8      # planned corner against the expected one
@@ -125,12 +126,26 @@ def rising(level):
     return f"PWL(0 0 {ramp_points(RAMP_START_US, RAMP_US, level)})"
 
 
+def guided(level):
+    """A pin that comes up with VDD and then holds, with a corner every GUIDE_POINT_US until CELLS_UP_MS.
+
+    The corners change nothing on the pin, but each is a breakpoint, so the time step stays short
+    while the bias and the cells come up. A 1 ms step there stopped on "timestep too small" at
+    1.08 ms at ss_0c_3v0, code 16.
+    """
+    ramp_end = RAMP_START_US + RAMP_US
+    holds = [f"{time:g}u {level}" for time in range(ramp_end + GUIDE_POINT_US, CELLS_UP_MS * 1000 + 1,
+                                                      GUIDE_POINT_US)]
+    lines = [" ".join(holds[k:k + 20]) for k in range(0, len(holds), 20)]
+    return f"PWL(0 0 {ramp_points(RAMP_START_US, RAMP_US, level)}\n+ " + "\n+ ".join(lines) + ")"
+
+
 def supplies(vin="2.1", steady=False):
     """Supplies, reference and input pins, steady or ramped together from 0 V."""
     if steady:
         return SUPPLIES.format(vdd="{vdd}", vddd="{vddd}", iref="100n", vcm="2.1", vin=vin)
     return SUPPLIES.format(vdd=rising("{vdd}"), vddd=rising("{vddd}"), iref=rising("100n"),
-                           vcm=rising("2.1"), vin=rising(vin))
+                           vcm=guided("2.1"), vin=rising(vin))
 
 
 def input_step(vin, step_ms, step_mv):
