@@ -7,7 +7,7 @@ EXTRACTED   := build/extracted/gm_cell_merged.spice
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE  ?= python3
 
-.PHONY: all setup build test function signoff bench powerup hold overload trim dmr dmr_mismatch crossings layout layout_plot clean
+.PHONY: all setup build test function signoff bench powerup hold overload trim dmr dmr_mismatch crossings swing layout layout_plot clean
 
 all: build
 
@@ -74,6 +74,10 @@ CROSSINGS        := ss_0c_3v0,ff_70c_3v0,ff_0c_3v0_rbcs_cwcs,ss_70c_3v0_rwcs_cbc
 CROSSING_BENCHES := buffer comparator dac bias_start stability step ac
 crossings: build
 	signoff sim benches/long/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/long/crossings
+
+# 400 mV peak at half the corner of code 1023 at the slow, cold, low-supply corner, outside CI
+swing: build
+	signoff sim benches/long/crossings.toml swing --corner ss_0c_3v0 --out build/long/swing
 
 # gm_cell drawn by the Magic script, then the rhigh layers that Magic does not write
 layout: $(EXTRACTED)

@@ -2,7 +2,10 @@
 """THD of VOUT at 300 mV peak and 10 Hz, with the corner set to the code nearest 40 Hz.
 
 The sine runs at the end of a transient that powers up at code 1023 and then writes the 40 Hz code.
+With --swing it runs at 400 mV peak and half the corner at code 1023 instead, the widest input
+against the common-mode floor.
 """
+import argparse
 import math
 import os
 import sys
@@ -26,7 +29,9 @@ RECORD_START_MS = SINE_MS + 100
 RECORD_MS = 220       # two whole periods, with the first saved step inside
 DRIFT_MV = 1          # VOUT's mean may move this much from the first period to the second
 
-DECK = """anntune distortion at 300 mV peak and 10 Hz, code {code}
+SWING_AMPLITUDE = 0.4
+
+DECK = """anntune distortion at {amplitude_mv:g} mV peak and {frequency:.4g} Hz, code {code}
 {board}
 * The ramp passes through weak inversion everywhere, where the default truncation tolerance takes
 * steps that Newton cannot follow.
@@ -47,18 +52,22 @@ wrdata thd_vout.txt v(vout)
 TAILS = " ".join(settled.tail(cell) for cell in settled.CELLS)
 
 
-def board(fields, code):
-    """The power-up board with the code written at WRITE_MS and the sine added to VIN at SINE_MS."""
+def board(fields, code, amplitude=AMPLITUDE, frequency=FREQUENCY, sine_ms=SINE_MS):
+    """The power-up board with the code written at WRITE_MS and the sine added to VIN at sine_ms."""
     ramp = f"VINS vin_source 0 {settled.rising('2.1')}"
     supplies = settled.supplies().replace(
         ramp, ramp.replace("vin_source", "vin_ramp") +
-        f"\nVSIN vin_source vin_ramp sin(0 {AMPLITUDE} {FREQUENCY} {SINE_MS}m)")
+        f"\nVSIN vin_source vin_ramp sin(0 {amplitude} {frequency:.6g} {sine_ms}m)")
     if "VSIN" not in supplies:
         raise RuntimeError("the input source of the power-up board has changed")
     return settled.board(fields, settled.code_sequence([(WRITE_MS, code)]), supplies)
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--swing", action="store_true",
+                        help="400 mV peak at half the corner of code 1023, a record kept outside CI")
+    args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     fields = spice_run.prepare(folder)
 
@@ -66,23 +75,35 @@ def main():
     # Gm is close to linear in code (the dac bench's steps), so the code scales from the top corner.
     f_top = settled.corner_frequency(folder, fields, settled.TOP_CODE, "thd_top")["f3db"]
     code = min(settled.TOP_CODE, round(settled.TOP_CODE * TARGET_HZ / f_top))
+    amplitude, frequency, sine_ms = AMPLITUDE, FREQUENCY, SINE_MS
+    record_start, record = RECORD_START_MS, RECORD_MS
+    if args.swing:
+        code, amplitude, frequency = settled.TOP_CODE, SWING_AMPLITUDE, f_top / 2
+        settle_ms = math.ceil(settled.settle_s(f_top) * 1e3)
+        sine_ms = WRITE_MS + settle_ms
+        record_start = sine_ms + 4 * settle_ms
+        record = 2.2e3 / frequency
 
     # SINE RECORD
-    deck = DECK.format(code=code, board=board(fields, code), tails=TAILS, record=RECORD_START_MS,
-                       stop=RECORD_START_MS + RECORD_MS)
+    deck = DECK.format(code=code, board=board(fields, code, amplitude, frequency, sine_ms), tails=TAILS,
+                       record=record_start, stop=f"{record_start + record:.6g}", amplitude_mv=amplitude * 1e3,
+                       frequency=frequency)
     found = spice_run.read_figures(spice_run.run(folder, "thd_sine", deck), ["live"])
     if found["live"] != 1:
         raise RuntimeError(f"code {code}: a tail current fell below 0.1 nA during the record")
     time, value = thd.read_wrdata(folder / "thd_vout.txt")
-    drift = thd.period_drift(time, value, FREQUENCY)
+    drift = thd.period_drift(time, value, frequency)
     if abs(drift) > DRIFT_MV * 1e-3:
         raise RuntimeError(f"code {code}: VOUT's mean moved {drift * 1e3:.3g} mV between the two periods")
-    distortion, fundamental = thd.thd_percent(time, value, FREQUENCY)
-    print(f"thd_code = {code}")
-    print(f"thd_top_hz = {f_top:.5g}")
-    print(f"thd_drift_mv = {drift * 1e3:.4g}")
-    print(f"thd_fundamental_mv = {fundamental * 1e3:.5g}")
-    print(f"thd_pct = {distortion:.5g}")
+    distortion, fundamental = thd.thd_percent(time, value, frequency)
+    label = "swing" if args.swing else "thd"
+    print(f"{label}_code = {code}")
+    print(f"{label}_top_hz = {f_top:.5g}")
+    print(f"{label}_frequency_hz = {frequency:.5g}")
+    print(f"{label}_drift_mv = {drift * 1e3:.4g}")
+    print(f"{label}_fundamental_mv = {fundamental * 1e3:.5g}")
+    print(f"{label}_vout_min_v = {min(value):.5g}")
+    print(f"{label}_pct = {distortion:.5g}")
     return 0
 
 

@@ -194,6 +194,11 @@ The spread is of the same kind as at tt (sigma 96 and 459 mV at the 40 Hz and 4 
 
 To see the low code at this corner, a scratch copy of the offset bench with code 18 in place of 44 was run the same way (30 samples, 20 min). It is not in the repository, and its figures only point the way. Ten samples gave a value (-144 to 1441 mV). Ten were still moving by 2 to 22 mV over their window, most of them hundreds of millivolts from VIN. In five, one cell's tail carried 4 to 8 pA, so the filter was dead at code 18, and five stopped on "timestep too small" between 42 and 45 ms, within 3 ms of the code write. The dead tails match the missing operating point of one cell below code 32 at ff_0c_3v6 (Design notes, section Transconductor), now seen in a transient under mismatch as well. At this corner's own 4 Hz code the filter does not yet work in every sample, before offset is even counted.
 
+Input swing at the slow, cold corner
+------------------------------------
+
+VIN reaches VCM - 0.4 V, and at ss_0c_3v0 the input common-mode floor is highest. ``make swing`` (``signoff sim benches/long/crossings.toml swing --corner ss_0c_3v0``, the thd bench with ``--swing``, extracted gm_cell) powers the filter up at code 1023, reads its corner from the step response (123.24 Hz) and then drives VIN with 400 mV peak at half that corner (61.62 Hz). Over two settled periods VOUT's fundamental is 387.3 mV, against 388.5 mV for a linear filter with the measured Q at that frequency, THD is 0.53 % and VOUT reaches down to 1.7105 V, so the filter does not clip there.
+
 Not run
 -------
 

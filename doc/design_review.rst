@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it and who were given only the
      - VIN reaches VCM - 0.4 V, below the common-mode floor of 1.75 V at ss_0c_3v0.
      - moderate
      - Floor of 1.65 V or lower at ss_0c_3v0, code 1023.
-     - ``cmr`` at every corner (stretch row at 1.4 V), which gives a figure only at ff_0c_3v6 so far. 400 mV at f0/2 at ss_0c_3v0 outside CI is not run yet.
+     - ``cmr`` at every corner (stretch row at 1.4 V), which gives a figure only at ff_0c_3v6 so far. ``make swing`` outside CI: 400 mV peak at f0/2 at ss_0c_3v0, code 1023, gives a fundamental of 387.3 mV against 388.5 mV for a linear filter and 0.53 % THD, with no clipping (``doc/crossings.rst``).
    * - R7
      - With VIN not above VCM by more than the comparator's offset, the comparator has already tripped when HOLD ends, and the count wraps.
      - moderate
@@ -145,7 +145,7 @@ The plan was read by reviewers who had no part in it and who were given only the
    * - R21
      - Seventeen corner figures of the locked rows were missing, because benches reached low codes along Newton paths that fell back.
      - serious
-     - Every whole-filter bench powers up from 0 V, writes its code, waits 5 / (zeta omega0) and checks VOUT and every VDS settled and every tail live (``benches/lib/settled.py``). f0 and Q come from a fit of the response to a 20 mV input step, which agrees with .ac at Newton's operating point within 0.285 % at code 1023 and tt.
+     - Every whole-filter bench powers up from 0 V, writes its code, waits 5 / (zeta omega0) and checks VOUT and every VDS settled and every tail live (``benches/lib/settled.py``). f0 and Q come from a fit of the response to a 20 mV input step, which agrees with .ac at Newton's operating point within 0.289 % at code 1023 and tt.
      - ``f0_top``, ``f0_bottom``, ``function`` and ``startup`` at every corner, and the ``ac_methods`` row at tt, in every sign-off run.
    * - R24
      - The trim row had no bench in CI, because the count under d_cosim takes about an hour a corner.

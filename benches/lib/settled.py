@@ -232,8 +232,10 @@ def vds(table, cell):
 def transient(folder, fields, name, board_text, saves, stop_s, max_step, title=None):
     """Run one transient from all nodes at 0 V and return its record, which must reach stop_s."""
     table_name = f"{name}.txt"
+    # The run goes half a step past stop_s. A stop at a whole number of maximum steps left a last
+    # step of 2.5e-17 s from rounding, which ngspice refused as "timestep too small" (startup, tt).
     deck = TRANSIENT_DECK.format(title=title or name, board=board_text, saves=" ".join(saves),
-                                 print_step=f"{max_step:.4g}", stop=f"{stop_s:.9g}",
+                                 print_step=f"{max_step:.4g}", stop=f"{stop_s + max_step / 2:.9g}",
                                  max_step=f"{max_step:.4g}", table=table_name)
     spice_run.run(folder, name, deck)
     table = settling.read_table(folder / table_name)
