@@ -146,14 +146,14 @@ The plan was read by reviewers who had no part in it and who were given only the
      - Seventeen corner figures of the locked rows were missing, because benches reached low codes along Newton paths that fell back.
      - serious
      - Every whole-filter bench powers up from 0 V, writes its code, waits 5 / (zeta omega0) and checks VOUT and every VDS settled and every tail live (``benches/lib/settled.py``). f0 and Q come from a fit of the response to a 20 mV input step, which agrees with .ac at Newton's operating point within 0.289 % at code 1023 and tt.
-     - ``f0_top``, ``f0_bottom``, ``function`` and ``startup`` at every corner, and the ``ac_methods`` row at tt, in every sign-off run.
+     - ``f0_top``, ``f0_bottom``, ``function`` and ``startup`` at every corner, and the ``ac_methods`` row at tt, in every sign-off run. In the clean-clone run of commit 8d9a3c1 every locked row of the transistors has a figure at each of its corners.
    * - R24
      - The trim row had no bench in CI, because the count under d_cosim takes about an hour a corner.
      - serious
      - The trim bench forms the count from the comparator's crossing times with the logic's own formula in event-light test-mode transients, then reads the corner at the three trimmed codes from step responses.
-     - ``trim`` row at every corner in every sign-off run.
+     - ``trim`` row at every corner in every sign-off run: 5.22, 3.40, 3.72 and 7.74 % at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6 in the clean-clone run of commit 8d9a3c1, so the row stays open for gm_cell revision B.
    * - R25
      - ``make function``, the main job, gave no figure after 29.8 minutes.
      - serious
      - The count run stops when DONE rises, and the corner comes from the step response (R21).
-     - ``function_tt`` and ``function`` rows; ``make function`` at tt printed its three figures in 5.3 minutes.
+     - ``function_tt`` and ``function`` rows, met at every corner in the clean-clone run of commit 8d9a3c1 (2.30 % at tt, 2.84 % at worst); ``make function`` at tt printed its three figures in 5.3 minutes.

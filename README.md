@@ -34,40 +34,42 @@ gm_cell is drawn by `layout/gm_cell.tcl`, a Magic script that places the kit's d
 
 ## Status and results
 
-The whole filter is live with its logic, and gm_cell is drawn and extracted. With the extracted cells the sign-off run gives f0 at ss_70c_3v0 and ff_0c_3v6, where the schematic gave no operating point at ss_70c_3v0 and no code 16 point for one cell at ff_0c_3v6, and thd, supply and the VDS loop's margin are met. At tt and ss_0c_3v0 the DC paths of the DAC selects to low codes fall back or do not finish, so f0_bottom, the function count's .ac, startup and dmr have no figure there. The offset rows are far from their limit, and three attempts on the TIA and fold mirrors show that area alone does not reach them. Rows not met stand in `signoff/pending` with their reasons.
+The whole filter is live with its logic, gm_cell is drawn and extracted, and every bench takes its state from a settled power-up or a transient operating point, so every locked row of the transistors has a figure at each of its corners. f0 reaches 40 Hz and 4 Hz at every corner, the count of the test mode agrees with the filter's corner within 3 % at every corner, and thd, supply and the VDS loop's margin are met. The differential range still shrinks towards code 16, because VDS there is well above R I_B, and the offset, noise, start-up, step and trim rows miss at some corners. Rows not met stand in `signoff/pending` with their figures and reasons, and the next revision of gm_cell is planned for them.
 
-Unless a row says otherwise, the figures come from one run of `.ci/run` in a clean clone of commit 6aeaab3, with gm_cell simulated from its extracted layout and every other block from its schematic (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt; 56 minutes on 8 cores, SIGNOFF OPEN for both configurations, exit 0). S marks a schematic figure from the clean-clone run of commit 6de47ac, and X the crossings run (`doc/crossings.rst`).
+Unless a row says otherwise, the figures come from one run of `.ci/run` in a clean clone of commit 8d9a3c1, with gm_cell simulated from its extracted layout and every other block from its schematic (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt; 47 minutes on 8 cores, SIGNOFF OPEN for both configurations, exit 0). E marks the rows whose bench runs gm_cell alone, from its extraction.
 
 | Row | Limit | tt | ss_0c_3v0 | ss_70c_3v0 | ff_0c_3v6 | Status |
 |---|---|---|---|---|---|---|
-| function_tt (count at code 512 against .ac) | 3 % max | no figure (path time-out); S: 2.22 | | | | open |
-| function | 3 % max | no figure | no figure (path) | 2.11 | 3.19 | not met |
-| f0_top (code 1023) | 40 Hz min | no figure (99.64 in the log, path to code 16 refused) | no figure (123.6 in the log) | 46.7 | 185.9 | open |
-| f0_bottom (code 16) | 4 Hz max | no figure (2 of 51 path points fell back) | no figure (3 of 51) | 1.10 | 3.66 | open |
-| supply (code 1023) | 8 uA max | 5.42 | | | | met |
-| thd (code 411) | 1 % max | 0.241 | | | | met |
-| noise (code 1023) | 300 uV max | 423 | | | | not met |
-| offset_40hz (30 samples) | 60 mV max, 3 sigma | sigma 68 mV over 30 values, 5 samples refused; S: 96 | | | X: sigma 76.6 at code 440 | not met |
-| offset_4hz (30 samples) | 60 mV max, 3 sigma | sigma 247 mV over 25 samples; S: 459 | | | X: sigma 370 at code 44 (not this corner's 4 Hz code) | not met |
-| startup | 10 ms max | no figure (code 16 reference op); S: 9.51 | no figure | no figure | 8.88 | open |
-| stability (gm_cell) | 45 deg min | 55.3 | no figure (fallback) | 53.6 | 55.2 | open |
-| step_ring (gm_cell, project) | 5 mV max | 1.39 | no figure (fallback) | 6.11 | 1.42 | not met |
-| dmr (gm_cell, both configurations) | 400 mV min | no figure (6 path fallbacks); schematic 270 (`signoff sim`) | no figure (time-out) | 272 | no figure (time-out) | not met |
-| dmr_spread (gm_cell) | 25 % max | no figure; schematic 40.5 | no figure | 45.8 | no figure | not met |
-| itune_settle (bias_gen, project) | 2 ms max | 0.57 | 0.84 | 0.87 | 0.59 | met |
-| buffer_pm (out_buf, project) | 45 deg min | 85.7 | 85.7 | 85.9 | 85.5 | met |
-| comparator_delay (project) | 2 us max | 0.89 | 0.83 | 0.95 | 0.84 | met |
+| f0_top (code 1023) | 40 Hz min | 99.35 | 123.2 | 46.62 | 185.1 | met |
+| f0_bottom (code 16) | 4 Hz max | 2.029 | 2.224 | 1.037 | 3.636 | met |
+| function_tt (count at code 512 against the step response) | 3 % max | 2.302 |  |  |  | met |
+| function | 3 % max | 2.302 | 2.356 | 1.77 | 2.836 | met |
+| trim (4, 10 and 40 Hz) | 4 % max | 5.219 | 3.395 | 3.718 | 7.735 | not met |
+| supply (code 1023) | 8 uA max | 5.424 |  |  |  | met |
+| thd (code nearest 40 Hz) | 1 % max | 0.2403 |  |  |  | met |
+| noise (code 1023) | 300 uV max | 423.2 |  |  |  | not met |
+| startup (codes 16 and 1023) | 10 ms max | 12.01 | 11.5 | 17.16 | 8.881 | not met |
+| stability (gm_cell, E) | 45 deg min | 55.29 | 58.35 | 53.6 | 55.17 | met |
+| step_ring (gm_cell, E, project) | 5 mV max | 1.393 | 2.922 | 6.122 | 1.448 | not met |
+| dmr (gm_cell, E, both configurations) | 400 mV min | 271.1 | 313.8 | 273.1 | 251 | not met |
+| dmr_spread (gm_cell, E) | 25 % max | 40.71 | 30.54 | 45.64 | 36.78 | not met |
+| ac_methods (project) | 0.5 % max | 0.289 |  |  |  | met |
+| itune_settle (bias_gen, project) | 2 ms max | 0.573 | 0.8447 | 0.8664 | 0.5898 | met |
+| buffer_pm (out_buf, project) | 45 deg min | 85.68 | 85.66 | 85.91 | 85.48 | met |
+| comparator_delay (project) | 2 us max | 0.8899 | 0.8338 | 0.9517 | 0.8426 | met |
 | dac_monotonic (tune_dac, project) | 0 steps | 0 | 0 | 0 | 0 | met |
-| cmr (gm_cell, stretch) | 1.4 V max | no figure (refused) | no figure | no figure | 1.24 | stretch, gates nothing |
-| trim | 4 % max | S: 5.2 at 4 Hz, 3.2 at 10 Hz, none at 40 Hz (`make trim`) | | | | not met |
+| offset_40hz (30 samples) | 60 mV max, 3 sigma | sigma 68.3 mV, mean 28.1 mV over the 30 values printed (signoff counts 25, because five samples failed at the 4 Hz code) | | | | not met |
+| offset_4hz (30 samples) | 60 mV max, 3 sigma | sigma 246.5 mV, mean 113.1 mV over 25 samples (five still moving at the end of the record) | | | | not met |
+| cmr (gm_cell, E, stretch) | 1.4 V max | no figure (fallback points) | no figure (fallback points) | no figure (no 10 % crossing between 1.0 and 2.1 V) | 1.24 | stretch, gates nothing |
 | model, logic and flow rows | | | | | | not built yet |
 
-The gm_cell configuration (`signoff/gm_cell.toml`) passed DRC, LVS and extraction in the same run, and its planted layout fault was caught by DRC; the anntune configuration caught its planted comparator fault. The block rows are also met at three more crossings of supply, temperature and passive corners, on the schematic (`doc/crossings.rst`).
+The gm_cell configuration (`signoff/gm_cell.toml`) passed DRC, LVS and extraction in the same run and gave the dmr row on the drawn cell alone, and its planted layout fault was caught by DRC; the anntune configuration caught its planted comparator fault. The block rows are also met at three more crossings of supply, temperature and passive corners, on the schematic (`doc/crossings.rst`).
 
 Other figures at tt:
-- Power-up of the whole filter to 20 ms at code 1023 (`make powerup`): every VDS within 5 % of its solved value 0.63 ms after VDD at 90 %, every ITUNE within 2 % at 0.63 ms, READY at 0.56 ms, X and Y moved by 0.2 mV at the release.
-- Settling after a code step from 1023 to 44 (`make hold`): 0.2 % in 3.1 ms, so HOLD stays at 500 cycles (5 ms).
-- The trim at tt (`make trim`, commit 6de47ac) counted 327 at code 1023 (97.3 Hz against 99.5 Hz from .ac) and 7331 at code 42, and put 4 Hz at code 39, where .ac gives 4.21 Hz (5.2 % high, against 4 %), and 10 Hz at code 97 (9.68 Hz, 3.2 % low). The DC path to the 40 Hz code (398) fell back at 5 of its 200 points, so 40 Hz has no figure.
+- `make function` printed COUNT = 655, 48.60 Hz from the count and 49.74 Hz from the step response (2.30 %) in 5.3 minutes (`signoff sim`, with other simulations sharing the machine).
+- The ac bench's step response at code 1023 gives 99.351 Hz where .ac at Newton's operating point gives 99.64 Hz (row `ac_methods`).
+- Power-up of the whole filter to 20 ms at code 1023 (`make powerup`, before the settled-state benches): every VDS within 5 % of its solved value 0.63 ms after VDD at 90 %, every ITUNE within 2 % at 0.63 ms, READY at 0.56 ms, X and Y moved by 0.2 mV at the release.
+- Settling after a code step from 1023 to 44 (`make hold`): 0.2 % in 3.1 ms, so HOLD stays at 500 cycles (5 ms). At ff_0c_3v6 the trim bench shows that 5 ms does not cover a step from 1023 to code 23, where G2's tail node slews for longer (design notes, trim at every corner).
 - READY rises at 9.7 LSB of ITUNE1 and falls at 2.5 LSB, and the gate-line loop crosses over at 4.4 kHz with 70 degrees (scratch decks of bias_gen; not a bench).
 - One gm_cell draws 1.67 uA at code 1023 (scratch operating point), and tune_dac with bias_gen 0.52 uA (dac bench).
 
@@ -89,6 +91,6 @@ Pass the tests (measurement scripts and the RTL):
 
     make test
 
-Both install the Python packages they import (`requirements.txt`) on first use. `make bench BENCH=ac CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. Longer records run outside CI: `make trim` (the trim with the logic in d_cosim, about an hour a corner), `make powerup` (20 ms power-up at tt), `make hold` (settling after a code step, which sets HOLD_CYCLES), `make overload` (gm_cell input sweeps to both rails) and `make crossings` (block benches at the crossings). `make layout` builds and extracts the gm_cell layout, and `make layout_plot` draws its PNG. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
+Both install the Python packages they import (`requirements.txt`) on first use. `make bench BENCH=ac CORNER=tt` runs one bench at one corner, and `make signoff` the whole sign-off. Longer records run outside CI: `make trim` (the trim with the logic in d_cosim, about an hour a corner), `make powerup` (20 ms power-up at tt), `make hold` (settling after a code step, which sets HOLD_CYCLES), `make overload` (gm_cell input sweeps to both rails), `make crossings` (block benches at the crossings) and `make swing` (400 mV peak at half the corner at ss_0c_3v0). `make layout` builds and extracts the gm_cell layout, and `make layout_plot` draws its PNG. `.ci/run` installs what it uses, builds, runs the tests and the whole sign-off, and prints `signoff/pending`.
 
-The `.ci/run` of commit 6aeaab3 took 56 minutes on 8 cores. On 2 cores it would exceed CI's 120 minutes.
+The `.ci/run` of commit 8d9a3c1 took 47 minutes on 8 cores, against an aim of 30, and 328 minutes of processor time, so on 2 cores it would exceed CI's 120 minutes. The run ends on the startup bench, whose six cases run one after another at each corner.
