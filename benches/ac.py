@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Corner frequency and Q of the whole filter at codes 1023 and 16, from settled step responses."""
+"""Corner frequency and Q of the whole filter at codes 1023 and 16 with DIV4 low, from settled step responses."""
 import os
 import sys
 from pathlib import Path

@@ -25,8 +25,8 @@ RHP hps inph 10k
 RHN hns innh 10k
 RLP lps inpl 10k
 RLN lns innl 10k
-XHIGH vdd 0 inph innh outh outqh ith ibh gm_cell
-XLOW vdd 0 inpl innl outl outql itl ibl gm_cell
+XHIGH vdd 0 inph innh outh outqh ith ibh 0 vdd gm_cell
+XLOW vdd 0 inpl innl outl outql itl ibl 0 vdd gm_cell
 VOUTH outh 0 2.1
 VOUTQH outqh 0 2.1
 VOUTL outl 0 2.1

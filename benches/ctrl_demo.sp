@@ -26,7 +26,7 @@ Rtest test_src test 1k
 Vstart start_src 0 PWL(0 0 100u 0 100.1u {vddd} 150u {vddd} 150.1u 0)
 Rstart start_src start 1k
 
-* code 512
+* code 512, DIV4 low
 Vhigh code_high 0 {vddd}
 Rcode9 code_high code9 10k
 Rcode0 code0 0 10k
@@ -38,10 +38,11 @@ Rcode5 code5 0 10k
 Rcode6 code6 0 10k
 Rcode7 code7 0 10k
 Rcode8 code8 0 10k
+Rdiv4 div4_pin 0 10k
 
 Rready code_high ready 10k
-Xctrl vddd 0 clk rst_n test start code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 comp_lv ready
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 hold ph tm cen
+Xctrl vddd 0 clk rst_n test start code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 div4_pin comp_lv
++ ready t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 div4 hold ph tm cen
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 count12 count13
 + done ovf err ctrl_cosim
 

@@ -63,7 +63,7 @@ EP inp_source vcm vd 0 0.5
 EN inn_source vcm vd 0 -0.5
 RP inp_source inp 10k
 RN inn_source inn 10k
-XC vdd 0 inp inn out outq itune ibias gm_cell
+XC vdd 0 inp inn out outq itune ibias 0 vdd gm_cell
 VOUT out 0 pwl(0 0 {ramp} 2.1)
 VOUTQ outq 0 pwl(0 0 {ramp} 2.1)
 

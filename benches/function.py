@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole circuit with its logic at one corner: test-mode count at code 512 against the step-response corner."""
+"""Whole circuit with its logic: test-mode count at code 512 (DIV4 low) against the step-response corner."""
 import math
 import os
 import sys
@@ -44,7 +44,7 @@ Rstart start_source start 1k
 {code_pins}
 
 XDUT vdd vddd 0 vin vcm vout iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ b0 b1 b2 b3 b4 b5 tm ph hold cen cmpo ready anntune
++ b0 b1 b2 b3 b4 b5 div4 tm ph hold cen cmpo ready anntune
 
 .control
 set num_threads=1
@@ -78,24 +78,27 @@ let end_time = trace[length(trace) - 1]
 echo "end_s = $&end_time"
 """
 
-def code_pins(code, new_code=None, change_us=0):
-    """CODE[9:0] at VDDD levels through the tester's pin resistance, optionally rewritten at change_us."""
+def code_pins(code, new_code=None, change_us=0, div4=False, new_div4=None):
+    """The tester's CODE[9:0] and DIV4 at VDDD levels through 10k, optionally rewritten at change_us."""
+    pins = [(f"code{bit}", code >> bit & 1, code >> bit & 1 if new_code is None else new_code >> bit & 1)
+            for bit in range(10)]
+    pins.append(("div4_pin", int(div4), int(div4 if new_div4 is None else new_div4)))
     lines = []
-    for bit in range(10):
-        old = code >> bit & 1
-        new = old if new_code is None else new_code >> bit & 1
+    for name, old, new in pins:
         if old == new:
-            lines.append(f"Vcode{bit} code{bit}_source 0 {{vddd*{old}}}")
+            lines.append(f"V{name} {name}_source 0 {{vddd*{old}}}")
         else:
-            lines.append(f"Vcode{bit} code{bit}_source 0 PWL(0 {{vddd*{old}}} {change_us}u {{vddd*{old}}} "
+            lines.append(f"V{name} {name}_source 0 PWL(0 {{vddd*{old}}} {change_us}u {{vddd*{old}}} "
                          f"{change_us + 0.1}u {{vddd*{new}}})")
-        lines.append(f"Rcode{bit} code{bit}_source code{bit} 10k")
+        lines.append(f"R{name} {name}_source {name} 10k")
     return "\n".join(lines)
 
 
-def measure_count(folder, fields, name, code, stop_ms, new_code=None, change_us=0.0, start_us=START_US):
+def measure_count(folder, fields, name, code, stop_ms, new_code=None, change_us=0.0, start_us=START_US,
+                  div4=False, new_div4=None):
     """Run one START in test mode and return COUNT; an unfinished count, ERR or OVF fails."""
-    deck = COUNT_DECK.format(code=code, code_pins=code_pins(code, new_code, change_us), step=MAX_STEP,
+    pins = code_pins(code, new_code, change_us, div4, new_div4)
+    deck = COUNT_DECK.format(code=code, code_pins=pins, step=MAX_STEP,
                              supplies=settled.supplies(vin="2.4"),
                              stop=stop_ms, read_status=READ_STATUS, start=start_us,
                              start_edge=start_us + 0.1, start_end=start_us + 50, start_fall=start_us + 50.1,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output noise of the whole filter from 1 to 100 Hz at code 1023, from .noise at a solved operating point."""
+"""Output noise of the whole filter from 1 to 100 Hz at code 1023 with DIV4 low, from .noise at a solved operating point."""
 import os
 import sys
 from pathlib import Path

@@ -20,7 +20,7 @@ BP inp_source 0 v = v(up) < 1 ? 2.1 * (1 - v(up)) : v(up) < 2 ? v(vdd) * (v(up) 
 BN inn_source 0 v = v(un) < 1 ? 2.1 * (1 - v(un)) : v(un) < 2 ? v(vdd) * (v(un) - 1) : v(un) < 3 ? v(vdd) * (3 - v(un)) : 2.1 * (v(un) - 3)
 RP inp_source inp 10k
 RN inn_source inn 10k
-XC vdd 0 inp inn out outq itune ibias gm_cell
+XC vdd 0 inp inn out outq itune ibias 0 vdd gm_cell
 VOUT out 0 2.1
 VOUTQ outq 0 2.1
 

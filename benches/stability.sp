@@ -2,6 +2,13 @@ gm_cell VDS loop phase margin, differential and common mode, codes 16 and 1023
 
 VDD vdd 0 {vdd}
 VCM vcm 0 2.1
+
+* DIV4
+* 1 runs every cell with DIV4 asserted, which the VDS loop must not see.
+.param div4=0
+VDIV4H div4h 0 {div4 * vdd}
+VDIV4B div4b 0 {(1 - div4) * vdd}
+
 IBIAS vdd bias_ref 50n
 XMBD bias_ref bias_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
@@ -18,7 +25,7 @@ XMTO_closed tune_closed tref_closed 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=
 XMBO_closed bias_closed bias_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 RP_closed vcm inp_closed 10k
 RN_closed vcm inn_closed 10k
-XCLOSED vdd 0 inp_closed inn_closed out_closed outq_closed tune_closed bias_closed gm_cell
+XCLOSED vdd 0 inp_closed inn_closed out_closed outq_closed tune_closed bias_closed div4h div4b gm_cell
 VOUT_closed out_closed 0 2.1
 VOUTQ_closed outq_closed 0 2.1
 IA_closed 0 xclosed.a dc 0 ac 1
@@ -29,7 +36,7 @@ XMTO_open tune_open tref_open 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p p
 XMBO_open bias_open bias_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 RP_open vcm inp_open 10k
 RN_open vcm inn_open 10k
-XOPEN vdd 0 inp_open inn_open out_open outq_open tune_open bias_open gm_cell
+XOPEN vdd 0 inp_open inn_open out_open outq_open tune_open bias_open div4h div4b gm_cell
 VOUT_open out_open 0 2.1
 VOUTQ_open outq_open 0 2.1
 IA_open 0 xopen.a dc 0 ac 1
@@ -43,7 +50,7 @@ XMTO_hold tune_hold tref_hold 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p p
 XMBO_hold bias_hold bias_ref 0 0 sg13_hv_nmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 RP_hold vcm inp_hold 10k
 RN_hold vcm inn_hold 10k
-XHOLD vdd 0 inp_hold inn_hold out_hold outq_hold tune_hold bias_hold gm_cell
+XHOLD vdd 0 inp_hold inn_hold out_hold outq_hold tune_hold bias_hold div4h div4b gm_cell
 VOUT_hold out_hold 0 2.1
 VOUTQ_hold outq_hold 0 2.1
 

@@ -38,15 +38,17 @@ CASES = (
     (1023, "vin_high"),
     (16, "vddd_late"),
     (16, "code_late"),
+    (16, "div4_high"),
+    (1023, "div4_high"),
 )
 
 selects = settled.selects
 
 
-def code_pins(code, write_us, rise_us):
-    """Select pins at VDDD levels, written at write_us through the logic's output resistance."""
+def code_pins(code, write_us, rise_us, div4=False):
+    """Select and DIV4 pins at VDDD levels, written at write_us through the logic's output resistance."""
     lines = []
-    for name, level in selects(code).items():
+    for name, level in settled.pin_levels(code, div4).items():
         if level:
             lines.append(f"V{name} {name}_source 0 PWL(0 0 {write_us}u 0 {write_us + rise_us}u {{vddd}})")
         else:
@@ -76,7 +78,7 @@ def board(fields, code, case):
         text = text.replace(f"VINS vin_source 0 {rising('2.1')}",
                             f"VINS vin_source 0 PWL(0 0 {settled.ramp_points(RAMP_START_US, RAMP_US, '{vdd}')} {hold_us}u {{vdd}} "
                             f"{hold_us + 10}u 2.1)")
-    deck = settled.board(fields, code_pins(code, write_us, rise_us), text)
+    deck = settled.board(fields, code_pins(code, write_us, rise_us, div4=case == "div4_high"), text)
     start_s = write_us * 1e-6 if case == "code_late" else None
     return deck, start_s
 

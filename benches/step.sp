@@ -16,7 +16,7 @@ VP inp_source 0 2.1
 VSTEP inn_source 0 pulse(2.1 2.1 20u 1u 1u 1 2)
 RP inp_source inp 10k
 RN inn_source inn 10k
-XC vdd 0 inp inn out outq itune ibias gm_cell
+XC vdd 0 inp inn out outq itune ibias 0 vdd gm_cell
 VOUT out 0 2.1
 VOUTQ outq 0 2.1
 

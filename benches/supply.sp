@@ -1,4 +1,4 @@
-anntune supply current in filter mode at code 1023
+anntune supply current in filter mode at code 1023, DIV4 low
 .param code=1023
 .include cells/anntune.sp
 .include benches/lib/board.inc

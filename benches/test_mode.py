@@ -19,7 +19,7 @@ PERIOD = 1 / F_CLK
 HOLD_CYCLES = 500          # anntune_ctrl's HOLD
 LATENCY = 3                # cycles that the logic takes off the sum of both ramps
 TEST_US = 200
-WRITE_US = 3000            # the tester writes the second code here
+WRITE_US = 3000            # the tester writes the second code and DIV4 here
 START_US = 3105            # and pulses START here, between two clock edges
 START_EDGES = 3            # START is taken on the third edge: two synchroniser flops and the edge detector
 TEST_EDGES = 2             # TM and CEN follow TEST through its synchroniser
@@ -53,7 +53,7 @@ CCMPO cmpo 0 5f
 CREADY ready 0 5f
 
 XDUT vdd vddd 0 vin vcm vout iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ b0 b1 b2 b3 b4 b5 tm ph hold cen cmpo ready anntune
++ b0 b1 b2 b3 b4 b5 div4 tm ph hold cen cmpo ready anntune
 
 .control
 set num_threads=1
@@ -124,13 +124,26 @@ def logic_pins(plan):
     ])
 
 
-def deck(fields, code, plan, table, new_code=None, step=MAX_STEP):
-    """The count's transient from power-up at code, with new_code written at WRITE_US."""
-    writes = [] if new_code is None else [(WRITE_US * 1e-3, new_code)]
-    written = "" if new_code is None else f", then {new_code}"
+def range_name(div4):
+    return "DIV4 high" if div4 else "DIV4 low"
+
+
+def deck(fields, code, plan, table, new_code=None, step=MAX_STEP, div4=False, new_div4=None):
+    """The count's transient from power-up at code and div4, with new_code and new_div4 written at WRITE_US.
+
+    DIV4 is written only with a code, and keeps its level when new_div4 is not given.
+    """
+    if new_code is None and new_div4 is not None:
+        raise ValueError("DIV4 is written only with a code")
+    writes, written = [], ""
+    if new_code is not None:
+        new_div4 = div4 if new_div4 is None else new_div4
+        writes = [(WRITE_US * 1e-3, new_code, new_div4)]
+        written = f", then {new_code} with {range_name(new_div4)}"
     stop = (plan["end"] + 1) * PERIOD
-    return DECK.format(code=code, written=written, supplies=settled.supplies(vin="2.4"),
-                       code_pins=settled.code_sequence(writes, first=code), logic_pins=logic_pins(plan),
+    return DECK.format(code=f"{code} with {range_name(div4)}", written=written,
+                       supplies=settled.supplies(vin="2.4"),
+                       code_pins=settled.code_sequence(writes, first=code, div4=div4), logic_pins=logic_pins(plan),
                        saves=" ".join(SAVES), step=step, stop=f"{stop:.6g}", table=table, **fields)
 
 
@@ -221,7 +234,8 @@ def planned_count(f0_hz):
     return F_CLK / (math.pi * f0_hz)
 
 
-def measure_count(folder, fields, name, planned, code=TOP_CODE, new_code=None, step=MAX_STEP):
+def measure_count(folder, fields, name, planned, code=TOP_CODE, new_code=None, step=MAX_STEP, div4=False,
+                  new_div4=None):
     """COUNT from one START, with both ramp times; a ramp outside its window is run once more, longer."""
     factor = WINDOW_FACTOR
     for attempt in range(2):
@@ -229,7 +243,7 @@ def measure_count(folder, fields, name, planned, code=TOP_CODE, new_code=None, s
         plan = schedule(window, window)
         run_name = f"{name}_{attempt}" if attempt else name
         table_name = f"{run_name}.txt"
-        spice_run.run(folder, run_name, deck(fields, code, plan, table_name, new_code, step))
+        spice_run.run(folder, run_name, deck(fields, code, plan, table_name, new_code, step, div4, new_div4))
         table = settling.read_table(folder / table_name)
         if table["time"][-1] < plan["end"] * PERIOD:
             raise RuntimeError(f"{run_name}: the transient ended at {table['time'][-1]:g} s")

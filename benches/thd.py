@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""THD of VOUT at 300 mV peak and 10 Hz, with the corner set to the code nearest 40 Hz.
+"""THD of VOUT at 300 mV peak and 10 Hz, with the corner set to the code nearest 40 Hz (DIV4 low).
 
 The sine runs at the end of a transient that powers up at code 1023 and then writes the 40 Hz code.
 With --swing it runs at 400 mV peak and half the corner at code 1023 instead, the widest input

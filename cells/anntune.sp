@@ -1,5 +1,5 @@
 .subckt anntune VDD VDDD VSS VIN VCM VOUT IREF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
-+ B0 B1 B2 B3 B4 B5 TM PH HOLD CEN CMPO READY
++ B0 B1 B2 B3 B4 B5 DIV4 TM PH HOLD CEN CMPO READY
 
 * BIAS AND TUNING
 XBIAS VDD VSS IREF VBN IT1 IB1 IB2 IBQ IBC IBO RDYH RDYB bias_gen
@@ -7,9 +7,9 @@ XDAC VDD VSS VBN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 B
 + IT1 IT2 ITQ tune_dac
 
 * BIQUAD
-XG1 VDD VSS VIN VOUT X VCM IT1 IB1 gm_cell
-XGQ VDD VSS VCM X X X ITQ IBQ gm_cell
-XG2 VDD VSS G2P G2N Y VCM IT2 IB2 gm_cell
+XG1 VDD VSS VIN VOUT X VCM IT1 IB1 DIV4H DIV4B gm_cell
+XGQ VDD VSS VCM X X X ITQ IBQ DIV4H DIV4B gm_cell
+XG2 VDD VSS G2P G2N Y VCM IT2 IB2 DIV4H DIV4B gm_cell
 XBUF VDD VSS Y VOUT IBO out_buf
 
 * START-UP PRESET
@@ -28,6 +28,9 @@ XC2A Y VSS cap_cmim w=57.74u l=57.74u
 XC2B Y VSS cap_cmim w=57.74u l=57.74u
 XC2C Y VSS cap_cmim w=57.74u l=57.74u
 XC2D Y VSS cap_cmim w=57.74u l=57.74u
+
+* RANGE SELECT TO 3.3 V
+XLD4 VDD VDDD VSS DIV4 DIV4H DIV4B level_up
 
 * TEST-MODE CONTROL TO 3.3 V
 XLTM VDD VDDD VSS TM TMH TMB level_up
@@ -66,4 +69,6 @@ Cw7 NB VSS 20f
 Cw8 IT1 VSS 20f
 Cw9 IT2 VSS 20f
 Cw10 ITQ VSS 20f
+Cw11 DIV4H VSS 30f
+Cw12 DIV4B VSS 30f
 .ends anntune

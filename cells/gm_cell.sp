@@ -1,12 +1,18 @@
-.subckt gm_cell VDD VSS INP INN OUT OUTQ ITUNE IBIAS
+.subckt gm_cell VDD VSS INP INN OUT OUTQ ITUNE IBIAS DIV4H DIV4B
 
 * TUNE MIRROR
 XM13 ITUNE ITUNE VDD VDD sg13_hv_pmos w=16u l=10u ng=8 as=6.4p ad=6.4p ps=38.4u pd=38.4u ; 8 fingers of 2u x 10u, the unit of every tune copy
 
 * TIA
-XM0 tail ITUNE VDD VDD sg13_hv_pmos w=42u l=10u ng=21 as=16.8p ad=16.8p ps=100.8u pd=100.8u ; 3 I_B
-XM3A oa ITUNE VDD VDD sg13_hv_pmos w=14u l=10u ng=7 as=5.6p ad=5.6p ps=33.6u pd=33.6u ; I_B = 7/8 I_tune, 98 nA at code 1023
-XM3B ob ITUNE VDD VDD sg13_hv_pmos w=14u l=10u ng=7 as=5.6p ad=5.6p ps=33.6u pd=33.6u
+* M0, M3A and M3B are cascoded to one drain voltage, so the tail is exactly 3 I_B and M1C
+* gets the I_B that M1A and M1B do not take. At code 16 an error of 0.3 % between the
+* branch currents is already 0.1 mV of VDS.
+XM0 t0 ITUNE VDD VDD sg13_hv_pmos w=42u l=10u ng=21 as=16.8p ad=16.8p ps=100.8u pd=100.8u ; 3 I_B
+XM0C tail vb1 t0 VDD sg13_hv_pmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=28.8u pd=28.8u
+XM3A t3a ITUNE VDD VDD sg13_hv_pmos w=14u l=10u ng=7 as=5.6p ad=5.6p ps=33.6u pd=33.6u ; I_B = 7/8 I_tune, 98 nA at code 1023
+XM3AC oa vb1 t3a VDD sg13_hv_pmos w=4u l=2u ng=2 as=1.6p ad=1.6p ps=9.6u pd=9.6u ; same current density as XM0C
+XM3B t3b ITUNE VDD VDD sg13_hv_pmos w=14u l=10u ng=7 as=5.6p ad=5.6p ps=33.6u pd=33.6u
+XM3BC ob vb1 t3b VDD sg13_hv_pmos w=4u l=2u ng=2 as=1.6p ad=1.6p ps=9.6u pd=9.6u
 XM1A da a sa sa sg13_hv_pmos w=40u l=10u ng=4 as=16p ad=16p ps=83.2u pd=83.2u ; weak inversion, bulk on source
 XM1B db b sb sb sg13_hv_pmos w=40u l=10u ng=4 as=16p ad=16p ps=83.2u pd=83.2u
 XM1C dc s tc tc sg13_hv_pmos w=40u l=10u ng=4 as=16p ad=16p ps=83.2u pd=83.2u
@@ -20,11 +26,23 @@ XR_1 tr r_1 VSS rhigh w=0.5u l=224u b=0 ; R = 2.9 Mohm, VDS = R I_B = 0.29 V at 
 XR_2 r_1 r_2 VSS rhigh w=0.5u l=224u b=0
 XR_3 r_2 r_3 VSS rhigh w=0.5u l=224u b=0
 XR_4 r_3 tc VSS rhigh w=0.5u l=224u b=0
-XM2AD da da VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XM2A oa da VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XM2BD db db VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XM2B ob db VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XM2CD dc dc VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; dummy load, M1C at the VDS of M1A
+
+* TIA MIRRORS
+* Cascoded, so M2A sits at the drain voltage of M2AD. The cascode gates take dc, the drain of
+* M1C, whose weak diode puts them about 3 UT above the mirror's VGS at every code.
+* XM2AL and XM2BL only drop one VGS. With the whole of oa across the cascode, avalanche
+* current in it took 0.3 % of I_B at code 16, which gave 0.4 mV of VDS.
+XM2AL oa oa la VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XM2AC la dc xa VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2A xa da VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2ADC da dc xad VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2AD xad da VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2BL ob ob lb VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XM2BC lb dc xb VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2B xb db VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2BDC db dc xbd VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2BD xbd db VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2CD dc dc VSS VSS sg13_hv_nmos w=0.3u l=15u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u ; 1/20 of a cascode, cascode bias
 
 * INPUT PAIR
 XM1_1 a INP m1_1 VSS sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u ; beta about 1.1 uA/V2 in triode
@@ -67,50 +85,120 @@ XM4_4 m4_3 ob m4_4 VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.
 XM4_5 m4_4 ob VDD VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u
 XM3C a vb1 c3 VDD sg13_hv_pmos w=28u l=1u ng=28 as=11.2p ad=11.2p ps=78.4u pd=78.4u ; 28 x M7
 XM4C b vb1 c4 VDD sg13_hv_pmos w=28u l=1u ng=28 as=11.2p ad=11.2p ps=78.4u pd=78.4u
-XM5_1 c5 oa m5_1 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u ; 2 fingers, 5 segments
-XM5_2 m5_1 oa m5_2 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
-XM5_3 m5_2 oa m5_3 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
-XM5_4 m5_3 oa m5_4 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
-XM5_5 m5_4 oa VDD VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
-XM6_1 c6 ob m6_1 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
-XM6_2 m6_1 ob m6_2 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
-XM6_3 m6_2 ob m6_3 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
-XM6_4 m6_3 ob m6_4 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
-XM6_5 m6_4 ob VDD VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
-XM5Q_1 c5q oa m5q_1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u ; 1 finger, 6 segments, 5/12 of M5
-XM5Q_2 m5q_1 oa m5q_2 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM5Q_3 m5q_2 oa m5q_3 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM5Q_4 m5q_3 oa m5q_4 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM5Q_5 m5q_4 oa m5q_5 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM5Q_6 m5q_5 oa VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM6Q_1 c6q ob m6q_1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM6Q_2 m6q_1 ob m6q_2 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM6Q_3 m6q_2 ob m6q_3 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM6Q_4 m6q_3 ob m6q_4 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM6Q_5 m6q_4 ob m6q_5 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM6Q_6 m6q_5 ob VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM7 OUT vb1 c5 VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XM8 f vb1 c6 VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XM7Q OUTQ vb1 c5q VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XM8Q fq vb1 c6q VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* OUTPUT COPIES
+XM5_1 c5 oa m5_1 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u ; k_out = 1/28 in M3's 0.3u fingers, L = 100u, longer adds transit lag
+XM5_2 m5_1 oa m5_2 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XM5_3 m5_2 oa m5_3 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XM5_4 m5_3 oa m5_4 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XM5_5 m5_4 oa m5_5 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XM5_6 m5_5 oa m5_6 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XM5_7 m5_6 oa m5_7 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XM5_8 m5_7 oa m5_8 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XM5_9 m5_8 oa m5_9 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XM5_10 m5_9 oa VDD VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
+XM5Q_1 c5q oa m5q_1 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u ; 2 fingers, 12 segments, 5/12 of M5
+XM5Q_2 m5q_1 oa m5q_2 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM5Q_3 m5q_2 oa m5q_3 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM5Q_4 m5q_3 oa m5q_4 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM5Q_5 m5q_4 oa m5q_5 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM5Q_6 m5q_5 oa m5q_6 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM5Q_7 m5q_6 oa m5q_7 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM5Q_8 m5q_7 oa m5q_8 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM5Q_9 m5q_8 oa m5q_9 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM5Q_10 m5q_9 oa m5q_10 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM5Q_11 m5q_10 oa m5q_11 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM5Q_12 m5q_11 oa VDD VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
+XM6_1 c6 ob m6_1 VDD sg13_hv_pmos w=8.4u l=10u ng=28 as=3.36p ad=3.36p ps=39.2u pd=39.2u ; M4 / 2 into the fold
+XM6_2 m6_1 ob m6_2 VDD sg13_hv_pmos w=8.4u l=10u ng=28 as=3.36p ad=3.36p ps=39.2u pd=39.2u
+XM6_3 m6_2 ob m6_3 VDD sg13_hv_pmos w=8.4u l=10u ng=28 as=3.36p ad=3.36p ps=39.2u pd=39.2u
+XM6_4 m6_3 ob m6_4 VDD sg13_hv_pmos w=8.4u l=10u ng=28 as=3.36p ad=3.36p ps=39.2u pd=39.2u
+XM6_5 m6_4 ob VDD VDD sg13_hv_pmos w=8.4u l=10u ng=28 as=3.36p ad=3.36p ps=39.2u pd=39.2u
+
+* DIV4 SPLITTERS
+* Each copy feeds four equal cascode units with a common source. Unit A always goes to its
+* output. Units B to D go to the output through vb1_keep with DIV4 low and to VSS through
+* vb1_dump with DIV4 high, so the copies, oa and ob never see DIV4. Only unit A's share
+* of the mismatch counts with DIV4 high, and the units keep their area on DC gate lines.
+* Switches at the unit drains leaked less into OUT but stopped the transient operating
+* point of the stability bench on "timestep too small".
+XM7A_1 OUT vb1 m7a_1 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u ; 300 um2 a unit, 0.5 % for unit A, narrow for little drain leakage on OUT
+XM7A_2 m7a_1 vb1 m7a_2 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7A_3 m7a_2 vb1 c5 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7B_1 OUT vb1_keep m7b_1 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7B_2 m7b_1 vb1_keep m7b_2 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7B_3 m7b_2 vb1_keep c5 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7BX_1 VSS vb1_dump m7bx_1 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7BX_2 m7bx_1 vb1_dump m7bx_2 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7BX_3 m7bx_2 vb1_dump c5 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7C_1 OUT vb1_keep m7c_1 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7C_2 m7c_1 vb1_keep m7c_2 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7C_3 m7c_2 vb1_keep c5 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7CX_1 VSS vb1_dump m7cx_1 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7CX_2 m7cx_1 vb1_dump m7cx_2 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7CX_3 m7cx_2 vb1_dump c5 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7D_1 OUT vb1_keep m7d_1 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7D_2 m7d_1 vb1_keep m7d_2 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7D_3 m7d_2 vb1_keep c5 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7DX_1 VSS vb1_dump m7dx_1 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7DX_2 m7dx_1 vb1_dump m7dx_2 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7DX_3 m7dx_2 vb1_dump c5 VDD sg13_hv_pmos w=10u l=10u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+XM7QA_1 OUTQ vb1 m7qa_1 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u ; 60 um2 a unit, tap only
+XM7QA_2 m7qa_1 vb1 m7qa_2 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QA_3 m7qa_2 vb1 c5q VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QB_1 OUTQ vb1_keep m7qb_1 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QB_2 m7qb_1 vb1_keep m7qb_2 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QB_3 m7qb_2 vb1_keep c5q VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QBX_1 VSS vb1_dump m7qbx_1 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QBX_2 m7qbx_1 vb1_dump m7qbx_2 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QBX_3 m7qbx_2 vb1_dump c5q VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QC_1 OUTQ vb1_keep m7qc_1 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QC_2 m7qc_1 vb1_keep m7qc_2 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QC_3 m7qc_2 vb1_keep c5q VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QCX_1 VSS vb1_dump m7qcx_1 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QCX_2 m7qcx_1 vb1_dump m7qcx_2 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QCX_3 m7qcx_2 vb1_dump c5q VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QD_1 OUTQ vb1_keep m7qd_1 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QD_2 m7qd_1 vb1_keep m7qd_2 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QD_3 m7qd_2 vb1_keep c5q VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QDX_1 VSS vb1_dump m7qdx_1 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QDX_2 m7qdx_1 vb1_dump m7qdx_2 VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM7QDX_3 m7qdx_2 vb1_dump c5q VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM8A_1 f vb1 c6 VDD sg13_hv_pmos w=60u l=10u ng=12 as=24p ad=24p ps=129.6u pd=129.6u ; 600 um2 a unit, 0.4 % for unit A
+XM8B_1 f vb1_keep c6 VDD sg13_hv_pmos w=60u l=10u ng=12 as=24p ad=24p ps=129.6u pd=129.6u
+XM8BX_1 VSS vb1_dump c6 VDD sg13_hv_pmos w=60u l=10u ng=12 as=24p ad=24p ps=129.6u pd=129.6u
+XM8C_1 f vb1_keep c6 VDD sg13_hv_pmos w=60u l=10u ng=12 as=24p ad=24p ps=129.6u pd=129.6u
+XM8CX_1 VSS vb1_dump c6 VDD sg13_hv_pmos w=60u l=10u ng=12 as=24p ad=24p ps=129.6u pd=129.6u
+XM8D_1 f vb1_keep c6 VDD sg13_hv_pmos w=60u l=10u ng=12 as=24p ad=24p ps=129.6u pd=129.6u
+XM8DX_1 VSS vb1_dump c6 VDD sg13_hv_pmos w=60u l=10u ng=12 as=24p ad=24p ps=129.6u pd=129.6u
+
+* DIV4 GATE LINES
+XMKP vb1_keep DIV4H vb1 VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u ; keep line on vb1 with DIV4 low
+XMKN vb1_keep DIV4B vb1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMKU vb1_keep DIV4B VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMDP vb1_dump DIV4B vb1 VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u ; dump line on vb1 with DIV4 high
+XMDN vb1_dump DIV4H vb1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMDU vb1_dump DIV4H VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * FOLD MIRRORS
-XM9_1 f9 f m9_1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM9_2 m9_1 f m9_2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM9_3 m9_2 f VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM11 f vb2 f9 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XM10_1 f10 f m10_1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM10_2 m10_1 f m10_2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM10_3 m10_2 f VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM12 OUT vb2 f10 VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XM9Q_1 f9q fq m9q_1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM9Q_2 m9q_1 fq m9q_2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM9Q_3 m9q_2 fq VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM11Q fq vb2 f9q VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-XM10Q_1 f10q fq m10q_1 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM10Q_2 m10q_1 fq m10q_2 VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM10Q_3 m10q_2 fq VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XM12Q OUTQ vb2 f10q VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XM9 f9 f VSS VSS sg13_hv_nmos w=224u l=10u ng=56 as=89.6p ad=89.6p ps=492.8u pd=492.8u ; 56 fingers of 4u, 14 x M10, 2240 um2
+XM9T f9 f VSS VSS sg13_hv_nmos w=2.2u l=10u ng=1 as=0.88p ad=0.88p ps=5.2u pd=5.2u ; adds 1 % to M9, for its one segment against three in M10
+XM11 f vb2 f9 VSS sg13_hv_nmos w=28u l=2u ng=4 as=11.2p ad=11.2p ps=59.2u pd=59.2u
+XM10_1 f10 f m10_1 VSS sg13_hv_nmos w=48u l=10u ng=12 as=19.2p ad=19.2p ps=105.6u pd=105.6u ; 12 fingers of 4u, 3 segments, 1440 um2
+XM10_2 m10_1 f m10_2 VSS sg13_hv_nmos w=48u l=10u ng=12 as=19.2p ad=19.2p ps=105.6u pd=105.6u
+XM10_3 m10_2 f VSS VSS sg13_hv_nmos w=48u l=10u ng=12 as=19.2p ad=19.2p ps=105.6u pd=105.6u
+XM12 OUT vb2 f10 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XM10Q_1 f10q f m10q_1 VSS sg13_hv_nmos w=20u l=10u ng=5 as=8p ad=8p ps=44u pd=44u ; 5 fingers of 4u, 5/12 of M10
+XM10Q_2 m10q_1 f m10q_2 VSS sg13_hv_nmos w=20u l=10u ng=5 as=8p ad=8p ps=44u pd=44u
+XM10Q_3 m10q_2 f VSS VSS sg13_hv_nmos w=20u l=10u ng=5 as=8p ad=8p ps=44u pd=44u
+XM12Q OUTQ vb2 f10q VSS sg13_hv_nmos w=0.84u l=2u ng=1 as=0.336p ad=0.336p ps=2.48u pd=2.48u
+
+* FOLD PRE-CHARGE
+* With DIV4 high at code 16 the fold diode gets about 0.1 nA for about 7 pF, which would
+* take tens of milliseconds from 0 V. XCF lifts f by about a fifth of the supply ramp,
+* above its settled voltage at code 16, and M9 pulls it most of the way down in 1 ms.
+* It carries no DC current, so the operating point does not see it.
+XCF VDD f cap_cmim w=34u l=34u ; 1.7 pF against about 7 pF of gates on f
 
 * WAKE-UP
 * The gate of XMSC is held one XMSD gate voltage above VSS, so it conducts only while s is

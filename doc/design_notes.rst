@@ -107,7 +107,147 @@ Transconductor
   Both benches now take every operating point from an explicit transient from 0 V with no Newton before it (``optran 0 0 0``), 2 ms long at code 1023 and 50 ms at code 16, whose power-up settles to 0.2 mV in about 15 ms at ss_0c_3v0 and 40 ms at ss_70c_3v0. Each code first runs 0.5 or 5 ms from that state, and the figure is printed only if a, b and s move by less than 1 mV there, every tail carries more than 0.1 nA and VDS stays positive. The benches print the lengths, and ``benches/post/converged.py`` accepts a transient operating point only where a length is printed and no gmin or source stepping comes before it. At ss_0c_3v0 the least margin is then 58.4 degrees and step_ring 2.92 mV. At tt, ss_70c_3v0 and ff_0c_3v6 the margins move by under 0.01 degree and step_ring by 0.03 mV at most against the previous decks at Newton's operating point on the same netlists, the step through the slow settling that the code 16 steps read.
 - **Input sweeps to the rails (open).** With ``rshunt=1e13`` the two sweeps at code 1023 (tt) fall back at 5 points instead of 88, and the three wrong-sign points are exactly those fallbacks. At code 16 most points still fall back (72 in two outward sweeps, 14 minutes). The sweeps run outside CI (``make overload``).
 - **R_X costs offset (open).** With 1 mV between the TIA's a and s inputs, the input offset of one cell rises from 24.4 to 51.4 mV at code 16 and from 0.53 to 1.07 mV at code 1023 (tt), so R_X doubles the TIA's share of the offset budget. The offset rows at 30 samples decide whether this holds.
-- **VDS offset of about 3 mV (open).** At code 16 VDS is 8.2 mV against 4.5 mV from R I_B, so Gm is 30 % high there and the I0 generator, which works from R I_B, gives 3.3 nA where the real VDS needs 5.7 nA. The pair's overdrive is then too low, and the range falls from 453 mV at code 1023 to 271 mV at code 16 (``dmr`` bench, tt). The likely causes are the TIA's finite gain at low current and the unequal drain voltages of the TIA mirror (M2AD at 0.6 V against M2A at 2.5 V). A cascode on M2A is the next step, then the Wilson current retuned for the narrower pair.
+- **VDS offset of about 3 mV (closed by revision B, next items).** At code 16 VDS is 8.2 mV against 4.5 mV from R I_B, so Gm is 30 % high there and the I0 generator, which works from R I_B, gives 3.3 nA where the real VDS needs 5.7 nA. The pair's overdrive is then too low, and the range falls from 453 mV at code 1023 to 271 mV at code 16 (``dmr`` bench, tt). The likely causes are the TIA's finite gain at low current and the unequal drain voltages of the TIA mirror (M2AD at 0.6 V against M2A at 2.5 V). A cascode on M2A is the next step, then the Wilson current retuned for the narrower pair.
+- **Where the VDS offset came from.** A DC sweep of one cell from code 1023 to 16 (scratch deck, tt, nominal devices) split the error into branch currents. VDS = R I_C + RD (I_C - I_A) + nUT ln(I_C / I_A), so any difference between the M1C and M1A currents is multiplied by RD and, at low codes, by nUT / (R I_B), which is 7.8 at code 16. An error of 0.3 % between the branches is then 0.1 mV. Three causes were found, in this order of size:
+
+  - The TIA mirror. M2A at 2.5 V drew 2.2 % more than M2AD at 0.6 V, so I_A ran 2.2 % low and I_C, which takes what the tail leaves, 4.4 % high.
+  - Avalanche current in the nMOS at oa. With a cascode added, the cascode still had 2.7 V across it and its ``iavl`` took 6.7 pA of 2.27 nA near code 16, which never reached M2A.
+  - XM0 against XM3A. The tail source sat at 1.4 V and XM3A at 2.8 V, which made I0 0.26 % larger than 3 I_B at code 16, all of it landing in I_C.
+
+- **Revision B of the TIA.** M2A and M2B are cascoded (XM2AC, XM2BC) with matching cascodes on the diodes (XM2ADC, XM2BDC), so both mirror halves sit at the same drain voltage. The cascode gates take dc, the drain of M1C, loaded now by a diode of 1/20 of a cascode, which places them about 3 UT above the mirror's VGS at every code and costs no extra current. A diode-connected nMOS (XM2AL, XM2BL) between oa and its cascode drops one VGS, which removes the avalanche current. XM0, XM3A and XM3B get pMOS cascodes on vb1 at the same current density, so all three drains are equal. RD, R, the input devices and the compensation are unchanged. With nominal devices VDS is now within 0.9 % of R I_B at every code at tt (``signoff sim signoff/gm_cell.toml dmr --corner CORNER --schematic``):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - vds_error_pct
+       - Range at 1023, 256, 64, 16
+       - Spread
+     * - tt
+       - 0.80
+       - 541.9, 461.1, 436.5, 427.8 mV
+       - 21.1 %
+     * - ss_0c_3v0
+       - 0.31
+       - 530.1, 449.5, 420.0, 411.8 mV
+       - 22.3 %
+     * - ss_70c_3v0
+       - 1.66
+       - 569.1, 508.6, 489.6, 476.8 mV
+       - 16.2 %
+     * - ff_0c_3v6
+       - 1.43
+       - 528.9, 431.6, 400.6, 389.3 mV
+       - 26.4 %
+
+  The worst case at every corner is code 16, where R I_B is below 5 mV and the figure is read against 5 mV. At ss_70c_3v0 the error there is 2.7 % of R I_B (0.08 mV). The tail error at code 16 fell from -1.59 % to +0.03 % at tt, because the I0 generator now works from the same VDS that the pair sees. ff_0c_3v6 still misses the range (389.3 mV) and the spread (26.4 %), with VDS correct, so what is left there belongs to the tail generator's g0/beta, not to the TIA.
+
+- **Loop, steps and start-up with revision B.** The least margin at tt rose from 59.0 to 62.3 degrees, and it is 61.3 to 62.9 degrees at the four corners, always the common mode (``signoff sim signoff/anntune.toml stability --corner CORNER --schematic``), and 53.8 to 56.3 degrees with 1 pF of cap_cmim added on each of oa and ob in a scratch copy of the same decks, for the gate load that the output path may add. An ideal 1 pF capacitor in its place stopped the transient operating point at code 1023 and ss_0c_3v0 on "timestep too small", so the scratch runs use the kit's capacitor. The step bench leaves 2.07 to 2.91 mV p-p (tt 2.91, ss_0c_3v0 2.53, ss_70c_3v0 2.07, ff_0c_3v6 2.12 mV), all from code 16. One cell with a bench tune mirror, powered up from 0 V in 100 us at code 16 (scratch transient, uic), holds VDS within 5 % of its final value from 7.3 ms at tt, 6.7 ms at ss_0c_3v0, 10.0 ms at ss_70c_3v0 and 5.8 ms at ff_0c_3v6, against 7.6 and 11.4 ms for the cell before the change at tt and ss_70c_3v0, and at code 1023 (tt) within 1 ms. At ss_70c_3v0 VDS overshoots to 7.7 mV near 4 ms and decays with s, so that corner is over the cell's share of the 10 ms start-up budget before and after the change (open). The TIA draws 503 nA at code 1023 and tt (XM0, XM3A and XM3B), and the cell 1.67 uA from VDD including the 115 nA of its ITUNE diode and 50 nA of its IBIAS diode (scratch op deck).
+- **The TIA's share of the offset and noise is still far over budget (open).** 1 mV of Vt on one device at a time, at codes 164 and 410, tt, nominal cell (scratch op decks, Newton points only), gives the input offset per mV in the table. The share is that times the device's Vt sigma from the kit's mismatch figures. At code 164 the points for XM3A, XM2AC, XM2ADC, XM2AL and XM2BL fell back to a transient operating point and are taken from their B-side twins.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Device
+       - Area
+       - Code 164, per mV
+       - Code 164, share
+       - Code 410, per mV
+       - Code 410, share
+     * - XM2A, XM2B
+       - 40 um2
+       - 31.7 mV
+       - 35.1 mV each
+       - 20.2 mV
+       - 22.4 mV each
+     * - XM2AD, XM2BD
+       - 40 um2
+       - 26.7 mV
+       - 29.5 mV each
+       - 17.4 mV
+       - 19.3 mV each
+     * - XM3A, XM3B
+       - 140 um2
+       - 25.8 mV
+       - 9.8 mV each
+       - 17.6 mV
+       - 6.7 mV each
+     * - XM1A, XM1B
+       - 400 um2
+       - 10.9 mV
+       - 2.5 mV each
+       - 4.2 mV
+       - 0.9 mV each
+     * - Cascodes, XM1C, XM0, XM2CD
+       -
+       - under 0.07 mV
+       - negligible
+       - under 0.04 mV
+       - negligible
+
+  The TIA comes to 66 mV a cell at code 164 and 43 mV at code 410 (root sum of squares), against 6 mV. The mirror bottoms lead, because their Vt reaches VDS through nUT + RD I_B and the input through Vov / VDS and R_X, and the cascodes do not change that. The same path carries their flicker noise: in the noise bench at tt (``signoff sim signoff/anntune.toml noise --corner tt --schematic``) the filter gives 537 uV, with 125 uV from each of the four mirror bottoms of G2 and of GQ and 87 uV from each in G1. It was 423 uV before, and the increase follows from the fix itself: with the tail now matched to the true VDS, Vov - VDS is larger and so is the gain from a VDS error to the input. Two attempts on one cell at code 164 and tt, not kept:
+
+  - Mirror bottoms of 200 um2 (20u by 10u), RD unchanged. Their sensitivity rose to 36.5 and 29.9 mV per mV, so the TIA came to 36 mV. The stability bench's transient operating point at code 1023 stopped on "timestep too small" at the bench's IBIAS diode, so no margin was read.
+  - The same with RD = 0.5 R. The TIA came to 21 mV (mirror 20.3 and 17.8 mV per mV, XM3A and XM3B 15.3). The least margin fell from 62.3 to 50.4 degrees (differential, code 1023, crossover 67 kHz) and to 46.0 degrees with 1 pF more on oa and ob (common mode, code 16). The noise bench's operating point fell back with this cell, so it has no noise figure.
+
+  RD sets most of the mirror's gain into VDS at the top code (RD I_B is 0.43 V against nUT of about 35 mV at code 1023), so the noise and offset budgets both need RD far lower, with the loop's gm held at high codes another way, then about 1000 um2 a mirror device, 400 um2 for XM3A and XM3B, and a drain tie that carries no current near balance.
+- **Output division with DIV4 (revision B).** Each cell's output current is now divided in two stages so that DIV4 high divides it by a further 4 without touching oa, ob or the current in M3 and M4. The a side copies oa at M3 / 28 (M5, 120 um2, L = 100u) and the b side copies ob at M4 / 2 (M6) into a 14 : 1 fold mirror (M9 : M10, 2240 and 1440 um2). Each copy feeds four equal cascode units on its drain. Unit A always goes to the output, and with DIV4 high units B to D are steered to VSS by switching their gates between vb1 and VDD (vb1_keep, vb1_dump). The split is set by the unit geometry, so the ratio holds at every corner. The tap has its own copy (M5Q) and splitter on the a side and shares the fold diode on the b side. The copies draw 78 nA from VDD at code 1023 (tt), against 14 nA before, which leaves about 70 nA of the 0.15 uA for the cascode bias chain (not measured here). ``div4_ratio`` (``signoff sim signoff/gm_cell.toml div4_ratio --corner CORNER --schematic``, nominal devices) reads Gm at codes 256 and 1023 from transient operating points and a 10 mHz .ac:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Ratio at 1023
+       - Ratio at 256
+       - ratio_error_pct
+     * - tt
+       - 4.0012
+       - 4.0021
+       - 0.052
+     * - ss_0c_3v0
+       - 4.0004
+       - 4.0021
+       - 0.052
+     * - ss_70c_3v0
+       - 4.0015
+       - 4.0014
+       - 0.038
+     * - ff_0c_3v6
+       - 4.0008
+       - 4.0081
+       - 0.202
+
+  The stability bench gives 57.22 degrees at tt with DIV4 low and high alike (``--at div4=1``), every printed margin and loop gain equal to the last digit, so the VDS loop does not see DIV4. The cell as landed gave 59.05 degrees. The 2 degrees lost at code 16 in common mode come from the larger gates on ob (M6) and oa.
+- **Transit lag of long copies.** A first M5 of 480 um2 at the M3 / 28 ratio needed L = 200u, and its channel alone lagged by 5.5 mrad at code 1023 (phase of its drain node against oa, scratch .ac at tt). In weak inversion a device's own transit time goes with L squared and not with its area, so a copy whose W/L is fixed by the ratio trades matching against lag directly. M5 now has L = 100u, the splitter units are at most 30u long, and the matched area of the DIV4 path sits on the units, whose gates are on DC lines.
+- **Phase lag of Gm (open).** Phase of Gm at the cell's own f0 = Gm / (2 pi 20 pF), one cell with the output into 2.1 V, tt (scratch .ac). The TIA's part is the phase of ob - oa, which the output path does not change:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Code, DIV4
+       - f0
+       - Lag of Gm
+       - TIA part
+     * - 1023, low
+       - 105.2 Hz
+       - 6.45 mrad
+       - 3.36 mrad
+     * - 410, low
+       - 42.4 Hz
+       - 5.98 mrad
+       - 3.31 mrad
+     * - 164, high
+       - 4.27 Hz
+       - 2.83 mrad
+       - 0.85 mrad
+
+  The output path adds 2.0 to 3.1 mrad, about half of it from the fold node (about 7 pF of gates, driven at M4 / 2 with DIV4 low and M4 / 8 with DIV4 high). The budget of 5 mrad is met with DIV4 high and missed by 1.0 to 1.5 mrad with DIV4 low, where the TIA alone takes two thirds of it. The other corners were not run.
+- **Systematic balance from stack lengths.** Mirrors whose sides have different numbers of 10u segments do not copy exactly. At code 1023 (tt) M5 / M3 (10 against 5 segments) read 0.19 % high, M6 / M4 0.00 % and M10 / M9 (3 against 1) 1.16 % high, so the b side sank about 1 % more than the a side sourced, about 4 mV of offset a cell. XM9T adds 1 % to the diode, and the output current at zero input is now -2.5 pA of 5.04 nA at code 1023, -1.3 pA of 1.69 nA at code 410 and -1.3 pA of 155 pA at code 164 with DIV4 high (0.8 %, open).
+- **Fold start-up.** With DIV4 high at code 16 the fold diode gets about 0.1 nA at ss_70c_3v0 for about 7 pF of gates, tens of milliseconds from 0 V. A first pre-charge compared a copy of M6 with a copy of M9 and charged f through a follower from VDD. It worked, but Newton then found no operating point for one cell at any code. XCF (1.7 pF from VDD to f) now lifts f to 0.39 V at the end of a 100 us supply ramp, above its settled 0.13 V, and M9 pulls it to 0.17 V within 1 ms, while the cell's own VDS settles after about 15 ms (scratch power-up of one cell, code 16, DIV4 high, ss_70c_3v0). The release of X and Y was not run.
+- **Junction leakage on OUT (open).** At ss_70c_3v0, code 16, DIV4 high, unit A carries 8.7 pA and the junctions on OUT add about 1.6 pA, mostly from the drains and inner nodes of the four 10u x 30u units. Units of 30u x 10u leaked 2.8 pA. Switches at the unit drains brought it to 0.9 pA, but the stability bench's transient operating point at code 16 then stopped on "timestep too small", so the gate-steered units stay. At the 4 Hz code of ss_70c_3v0 (about code 350 with DIV4 high) the leakage is under 1 % of a branch.
+- **Output-path mismatch.** Estimated from the kit's figures (4.5 mV um pMOS, 7 mV um nMOS, gm/I from a sweep of the stacks), the path from M3 and M4 to the output has about 1.4 % sigma at code 164 with DIV4 high (M5 0.78 %, unit A of M7 0.5 %, M9 0.41 %, M10 0.52 %, M6 0.3 %, unit A of M8 0.38 %, M3 and M4 0.3 % each) and about 1.0 % at code 410 with DIV4 low, where the splitters do not count. Six mismatch samples of one cell at tt (seeds 1 to 6, the a side's gain over the b side's, M3 and M4 included, scratch transient operating points) gave 1.04 % rms at code 410 and 1.33 % rms at code 164 with DIV4 high, where the mean of -0.69 % holds the systematic part of the previous item. The 1 % budget is missed at the 4 Hz code. M5 is the largest term, and it cannot grow without more transit lag, so the next step is a copy at a larger ratio with a second splitter stage, or a lower density in M3.
+- **Noise of the output path.** One cell at code 1023, tt, input-referred from 1 to 100 Hz (scratch .noise at a transient operating point, output current into 2.1 V): 141 uV against 198 uV for the cell as landed. The output path's share fell from 146 uV (139 uV of it flicker in M9 and M10) to 46 uV (26 uV flicker), and the TIA mirror M2A, M2AD, M2B, M2BD now leads. The filter's noise bench did not run (next item).
+- **Whole-filter operating point (open).** The noise bench seeds its .noise with a KLU operating point of the whole filter. With the new output section that point falls back to ngspice's transient operating point, with or without XCF, the splitters or the gate-line switches, while the cell as landed converges. The bench therefore gives no figure yet. Scaling the filter's 423 uV by the cell's input-referred noise gives about 300 uV, which is an estimate and not a run.
 
 Layout and extraction
 ---------------------

@@ -10,10 +10,12 @@ module anntune_ctrl #(
     input  logic        TEST,
     input  logic        START,
     input  logic [9:0]  CODE,
+    input  logic        DIV4,                 // range select, high divides every cell's output by 4
     input  logic        COMP,                 // comparator, from level_down
     input  logic        READY,                // bias settled, from level_down
     output logic [14:0] T,
     output logic [5:0]  B,
+    output logic        DIV4_OUT,
     output logic        HOLD,
     output logic        PH,
     output logic        TM,
@@ -24,12 +26,13 @@ module anntune_ctrl #(
     output logic        ERR
 );
 
-    // DAC SELECTS
+    // DAC SELECTS AND RANGE
     // Combinational, so the filter tunes with CLK stopped.
     for (genvar k = 0; k < 15; k++) begin : g_thermometer
         assign T[k] = (CODE[9:6] > k);
     end
     assign B = CODE[5:0];
+    assign DIV4_OUT = DIV4;
 
     // SYNCHRONISERS
     logic comp_meta, comp_sync;

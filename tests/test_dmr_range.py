@@ -106,6 +106,33 @@ def test_vds_below_r_ib_gives_a_negative_error(tmp_path, monkeypatch):
     assert values["vds_error_16_pct"] == pytest.approx(79.0, rel=1e-6)
 
 
+def test_worst_vds_error_floors_at_5_mv(tmp_path):
+    # code 16 is 79 % of 4.466 mV, read against 5 mV, above 32 % at code 64
+    values = figures(tmp_path)
+    assert values["vds_error_pct"] == pytest.approx(70.56, abs=0.01)
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ({1023: 0.015, 256: -0.004, 64: 0.002, 44: 0.3, 16: 0.01}, 1.5),
+    ({1023: 0.004, 256: -0.015, 64: 0.002, 44: 0.3, 16: 0.01}, 1.5),
+    ({1023: 0.004, 256: 0.002, 64: -0.004, 44: -0.3, 16: -0.02}, 100 * 0.02 * 4.466e-3 / 5e-3),
+])
+def test_worst_vds_error_in_either_order_and_sign(tmp_path, monkeypatch, errors, worst):
+    for code, error in errors.items():
+        monkeypatch.setitem(synthetic.VDS_ERROR, code, error)
+    values = figures(tmp_path)
+    assert values["vds_error_pct"] == pytest.approx(worst, rel=1e-3)
+
+
+def test_worst_vds_error_needs_r_drop(tmp_path):
+    time, columns = synthetic.record(synthetic.SYMMETRIC)
+    del columns["r_drop"]
+    tmp_path.mkdir(exist_ok=True)
+    synthetic.write(tmp_path, time, columns)
+    with pytest.raises(ValueError, match="no column r_drop"):
+        dmr_range.read_record(tmp_path / "dmr_record.txt")
+
+
 def test_no_current_in_r_fails(tmp_path):
     time, columns = synthetic.record(synthetic.SYMMETRIC)
     columns["i_r"][:] = 0.0
@@ -225,7 +252,7 @@ def test_command(tmp_path):
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
     assert values["dmr_min_mv"] == pytest.approx(synthetic.expected_range_mv(synthetic.SYMMETRIC)[16], abs=1.0)
-    assert len(values) == 48
+    assert len(values) == 49
 
 
 def test_command_refuses(tmp_path):

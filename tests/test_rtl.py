@@ -14,6 +14,7 @@ CASES = [
     "error_vin_at_vcm",
     "overflow",
     "filter_mode_no_clock",
+    "div4_no_clock",
     "test_falls_clock_stopped",
     "start_before_ready",
 ]

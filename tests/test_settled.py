@@ -102,3 +102,47 @@ def test_ramps_have_a_corner_every_two_microseconds():
     assert settled.scaled("2.1", 0.5) == "1.05"
     with pytest.raises(ValueError):
         settled.scaled("2.1x", 0.5)
+
+
+# DIV4
+
+def test_planned_corner_with_div4_high_is_a_quarter():
+    assert settled.planned_f0(164, f0_top=100.0, div4=True) == pytest.approx(settled.planned_f0(41, f0_top=100.0))
+    assert settled.planned_f0(164, f0_top=100.0, div4=True) == pytest.approx(settled.planned_f0(164, f0_top=100.0) / 4)
+
+
+def test_div4_is_written_with_the_code():
+    pins = settled.code_sequence([(3, 410), (42, 164, 1), (400, 1023, 0)])
+    assert "Vdiv4 div4_source 0 PWL(0 0 10u 0 110u {vddd*0} 3000u {vddd*0} 3000.1u {vddd*0} " \
+           "42000u {vddd*0} 42000.1u {vddd*1} 400000u {vddd*1} 400000.1u {vddd*0})" in pins
+    # 410 = 6 x 64 + 26 and 164 = 2 x 64 + 36: T2 falls with DIV4 rising
+    assert "Vt2 t2_source 0 PWL(0 0 10u 0 110u {vddd*1} 3000u {vddd*1} 3000.1u {vddd*1} " \
+           "42000u {vddd*1} 42000.1u {vddd*0} 400000u {vddd*0} 400000.1u {vddd*1})" in pins
+    assert "Rdiv4 div4_source div4 1k" in pins
+
+
+def test_div4_from_power_up_and_kept_by_a_code_write():
+    pins = settled.code_sequence([(50, 16)], first=164, div4=True)
+    assert "Vdiv4 div4_source 0 PWL(0 0 10u 0 110u {vddd*1} 50000u {vddd*1} 50000.1u {vddd*1})" in pins
+    assert settled.pin_levels(1023) == {**settled.selects(1023), "div4": 0}
+    assert settled.pin_levels(16, 1)["div4"] == 1
+
+
+def test_garbled_writes_fail():
+    with pytest.raises(ValueError):
+        settled.code_sequence([(3,)])
+    with pytest.raises(ValueError):
+        settled.code_sequence([(3, 410, 1, 0)])
+    with pytest.raises(ValueError):
+        settled.code_sequence([(3, 410, 2)])
+    with pytest.raises(ValueError):
+        settled.code_sequence([(3, 1024)])
+    with pytest.raises(ValueError):
+        settled.code_sequence([], div4="high")
+
+
+def test_board_takes_the_div4_pin():
+    fields = {"header": "h.spice", "netlist": "n.spice", "root": "r", "options": "method=gear"}
+    text = settled.board(fields, settled.code_sequence([], div4=True))
+    assert "+ b0 b1 b2 b3 b4 b5 div4 tm ph hold cen cmpo ready anntune" in text
+    assert "Vdiv4 div4_source 0 PWL(0 0 10u 0 110u {vddd*1})" in text

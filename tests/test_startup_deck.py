@@ -43,3 +43,13 @@ def test_normal_case_ramps_every_supply():
                  "IREF iref_supply iref PWL(0 0 10u 0 12u 2e-09 "):
         assert line in text
     assert "108u 9.8e-08 110u 100n)" in text
+
+
+def test_div4_high_is_written_with_the_code():
+    text, start = startup.board(FIELDS, 16, "div4_high")
+    assert start is None
+    assert "Vdiv4 div4_source 0 PWL(0 0 10u 0 110u {vddd})" in text
+    assert "Vb4 b4_source 0 PWL(0 0 10u 0 110u {vddd})" in text
+    normal, _ = startup.board(FIELDS, 16, "normal")
+    assert "Vdiv4 div4_source 0 0" in normal
+    assert (16, "div4_high") in startup.CASES

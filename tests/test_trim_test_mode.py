@@ -103,6 +103,24 @@ def test_deck_writes_the_second_code():
     vin = next(line for line in text.splitlines() if line.startswith("VINS"))
     assert vin.endswith(" 110u 2.4)")
     assert f"tran 20u {(plan['end'] + 1) * T:.6g} 0 20u uic" in text
+    assert "Vdiv4 div4_source 0 PWL(0 0 10u 0 110u {vddd*0} 3000u {vddd*0} 3000.1u {vddd*0})" in text
+    assert "+ b0 b1 b2 b3 b4 b5 div4 tm ph hold cen cmpo ready anntune" in text
+
+
+def test_deck_writes_div4_with_the_second_code():
+    plan = test_mode.schedule(268, 268)
+    text = test_mode.deck(FIELDS, 1023, plan, "x.txt", new_code=168, new_div4=1)
+    assert text.startswith("anntune event-light test-mode count at code 1023 with DIV4 low, then 168 with DIV4 high")
+    assert "Vdiv4 div4_source 0 PWL(0 0 10u 0 110u {vddd*0} 3000u {vddd*0} 3000.1u {vddd*1})" in text
+    # 168 is 0b0010101000: T1 stays high, B3 rises
+    assert "Vt1 t1_source 0 PWL(0 0 10u 0 110u {vddd*1} 3000u {vddd*1} 3000.1u {vddd*1})" in text
+    assert "Vt2 t2_source 0 PWL(0 0 10u 0 110u {vddd*1} 3000u {vddd*1} 3000.1u {vddd*0})" in text
+    assert "Vb3 b3_source 0 PWL(0 0 10u 0 110u {vddd*1} 3000u {vddd*1} 3000.1u {vddd*1})" in text
+    assert "Vb0 b0_source 0 PWL(0 0 10u 0 110u {vddd*1} 3000u {vddd*1} 3000.1u {vddd*0})" in text
+    with pytest.raises(ValueError):
+        test_mode.deck(FIELDS, 1023, plan, "x.txt", new_div4=1)
+    with pytest.raises(ValueError):
+        test_mode.deck(FIELDS, 1023, plan, "x.txt", new_code=168, new_div4=4)
 
 
 # RAMPS

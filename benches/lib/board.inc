@@ -18,9 +18,14 @@ CCM vcm 0 10p
 * PIN LOAD
 CL vout 0 10p
 
+* RANGE
+* DIV4 low: the filter benches on this board read the cells' full output division.
+VDIV4 div4_source 0 0
+RDIV4 div4_source div4 1k
+
 * DEVICE UNDER TEST
 XDUT vdd vddd 0 vin vcm vout iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ b0 b1 b2 b3 b4 b5 tm ph hold cen cmpo ready anntune
++ b0 b1 b2 b3 b4 b5 div4 tm ph hold cen cmpo ready anntune
 
 * CONVERGENCE
 * The biquad's DC loop has a very high gain, so the operating point starts from the common mode.

@@ -15,6 +15,7 @@ import step_fit  # noqa: E402
 
 CELLS = ("xg1", "xgq", "xg2")
 TOP_CODE = 1023
+DIV4_RATIO = 4         # Gm at a code with DIV4 high against DIV4 low, nominal
 RAMP_START_US = 10
 RAMP_US = 100
 RAMP_POINT_US = 2
@@ -74,7 +75,7 @@ CREADY ready 0 5f
 {code_pins}
 
 XDUT vdd vddd 0 vin vcm vout iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ b0 b1 b2 b3 b4 b5 tm ph hold cen cmpo ready anntune
++ b0 b1 b2 b3 b4 b5 div4 tm ph hold cen cmpo ready anntune
 """
 
 TRANSIENT_DECK = """anntune {title}
@@ -165,15 +166,34 @@ def selects(code):
     return levels
 
 
-def code_sequence(writes, first=TOP_CODE):
-    """Selects at VDDD levels: code first as VDDD comes up, then each (ms, code) of writes in turn."""
+def pin_levels(code, div4=False):
+    """Levels of every pin that a write sets, the DAC selects of a code and DIV4, as 0 or 1."""
+    if div4 not in (0, 1):
+        raise ValueError(f"DIV4 level {div4!r} is neither low nor high")
+    levels = selects(code)
+    levels["div4"] = int(div4)
+    return levels
+
+
+def code_sequence(writes, first=TOP_CODE, div4=False):
+    """Selects and DIV4 at VDDD levels: first and div4 as VDDD comes up, then each write in turn.
+
+    A write is (ms, code) or (ms, code, div4). DIV4 is written with the code, and a write without it
+    leaves DIV4 as it was.
+    """
+    states = [(first, div4)]
+    for write in writes:
+        if len(write) not in (2, 3):
+            raise ValueError(f"write {write} is neither (ms, code) nor (ms, code, div4)")
+        states.append((write[1], write[2] if len(write) == 3 else states[-1][1]))
+    levels = [pin_levels(code, range_high) for code, range_high in states]
     lines = []
     ramp_end = RAMP_START_US + RAMP_US
-    for name, level in selects(first).items():
+    for name, level in levels[0].items():
         points = [f"0 0 {RAMP_START_US}u 0 {ramp_end}u {{vddd*{level}}}"]
-        for written_ms, code in writes:
-            new = selects(code)[name]
-            points.append(f"{written_ms * 1e3:g}u {{vddd*{level}}} {written_ms * 1e3 + 0.1:g}u {{vddd*{new}}}")
+        for write, written in zip(writes, levels[1:]):
+            written_ms, new = write[0], written[name]
+            points.append(f"{written_ms * 1e3:.10g}u {{vddd*{level}}} {written_ms * 1e3 + 0.1:.10g}u {{vddd*{new}}}")
             level = new
         lines.append(f"V{name} {name}_source 0 PWL({' '.join(points)})")
         lines.append(f"R{name} {name}_source {name} 1k")
@@ -194,16 +214,16 @@ def settle_s(f0_hz, q=Q_PLAN):
     return SETTLE_TIME_CONSTANTS * 2 * q / (2 * math.pi * f0_hz)
 
 
-def planned_f0(code, corner=None, f0_top=None):
-    """A low estimate of the corner frequency at a code, for planning a wait.
+def planned_f0(code, corner=None, f0_top=None, div4=False):
+    """A low estimate of the corner frequency at a code and DIV4 level, for planning a wait.
 
     Gm per code is highest at the bottom codes (the VDS error there raises it), so scaling the top
-    code's corner linearly with the code never overestimates it.
+    code's corner (DIV4 low) linearly with the code never overestimates it.
     """
     if f0_top is None:
         corner = corner if corner is not None else os.environ.get("SIGNOFF_CORNER")
         f0_top = F0_TOP_PLAN_HZ.get(corner, min(F0_TOP_PLAN_HZ.values()))
-    return PLAN_MARGIN * f0_top * code / TOP_CODE
+    return PLAN_MARGIN * f0_top * code / TOP_CODE / (DIV4_RATIO if div4 else 1)
 
 
 def max_step_s(f0_hz):
@@ -296,24 +316,26 @@ def step_plan(f0_guess):
     return round(CELLS_UP_MS * 1e-3 + settle, 6), settle, max_step_s(f0_guess)
 
 
-def corner_frequency(folder, fields, code, name, f0_guess=None, vin="2.1"):
-    """-3 dB corner, f0 and Q at one code from the response to a small step of VIN.
+def corner_frequency(folder, fields, code, name, f0_guess=None, vin="2.1", div4=False):
+    """-3 dB corner, f0 and Q at one code and DIV4 level from the response to a small step of VIN.
 
-    The filter powers up at its code, waits CELLS_UP_MS and then 5 / (zeta omega0) of the estimate,
-    is checked settled and live over the last time constant, and VIN steps by STEP_MV. A wait that
-    turns out shorter than 5 / (zeta omega0) of the measured f0 and Q is run once more, longer.
+    The filter powers up at its code and DIV4 level, waits CELLS_UP_MS and then 5 / (zeta omega0) of
+    the estimate, is checked settled and live over the last time constant, and VIN steps by STEP_MV.
+    A wait that turns out shorter than 5 / (zeta omega0) of the measured f0 and Q is run once more,
+    longer.
     """
-    guess = f0_guess if f0_guess is not None else planned_f0(code)
+    state = f"code {code} with DIV4 high" if div4 else f"code {code}"
+    guess = f0_guess if f0_guess is not None else planned_f0(code, div4=div4)
     for attempt in range(2):
         step_time, record, max_step = step_plan(guess)
         supplies_text = supplies().replace(f"VINS vin_source 0 {rising('2.1')}",
                                            f"VINS vin_source 0 {input_step(vin, step_time * 1e3, STEP_MV)}")
         if f"110u {vin} " not in supplies_text:
             raise RuntimeError("the input source of the board has changed")
-        text = board(fields, code_sequence([], first=code), supplies_text)
+        text = board(fields, code_sequence([], first=code, div4=div4), supplies_text)
         run_name = f"{name}_{attempt}" if attempt else name
         table = transient(folder, fields, run_name, text, state_saves(), step_time + record, max_step,
-                          title=f"step response at code {code}")
+                          title=f"step response at {state}")
         window = settle_s(guess) / SETTLE_TIME_CONSTANTS
         end = table["time"][-1]
         check_live(table, CELLS_UP_MS * 1e-3, end)
@@ -321,7 +343,7 @@ def corner_frequency(folder, fields, code, name, f0_guess=None, vin="2.1"):
         fit = step_fit.fit_step(table["time"], table["v(vout)"], step_time, end - step_time, guess)
         gain = fit["size"] / (STEP_MV * 1e-3)
         if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
-            raise RuntimeError(f"code {code}: VOUT stepped by {gain:.3g} times the input step, so VOUT does "
+            raise RuntimeError(f"{state}: VOUT stepped by {gain:.3g} times the input step, so VOUT does "
                                "not follow VIN")
         needed = settle_s(fit["f0"], fit["q"])
         if needed <= settle_s(guess) and needed <= record:
@@ -330,4 +352,4 @@ def corner_frequency(folder, fields, code, name, f0_guess=None, vin="2.1"):
                     "vds_drift": max(abs(found[cell]) for cell in CELLS), "wait": step_time,
                     "table": table}
         guess = PLAN_MARGIN * fit["f0"] * Q_PLAN / fit["q"]
-    raise RuntimeError(f"code {code}: the wait still falls short of 5 / (zeta omega0) after a second run")
+    raise RuntimeError(f"{state}: the wait still falls short of 5 / (zeta omega0) after a second run")

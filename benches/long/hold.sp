@@ -20,6 +20,7 @@ VTM tm 0 0
 VPH ph 0 0
 VHO hold 0 0
 VCE cen 0 0
+VDIV4 div4 0 0
 CCMPO cmpo 0 5f
 CREADY ready 0 5f
 .nodeset v(xdut.x)=2.1 v(xdut.y)=2.1 v(vout)=2.1
@@ -71,7 +72,7 @@ Vb5 b5_source 0 {vddd}
 Rb5 b5_source b5 1k
 
 XDUT vdd vddd 0 vin vcm vout iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ b0 b1 b2 b3 b4 b5 tm ph hold cen cmpo ready anntune
++ b0 b1 b2 b3 b4 b5 div4 tm ph hold cen cmpo ready anntune
 
 .control
 set num_threads=1

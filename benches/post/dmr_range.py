@@ -10,6 +10,7 @@ import converged
 import settling
 
 RANGE_CODES = (1023, 256, 64, 16)
+VDS_CODES = (1023, 256, 64, 16)
 TAIL_CODES = (44, 16)
 CODES = (1023, 256, 64, 44, 16)
 CODE_TOLERANCE = 1e-4      # relative; the schedule's codes differ by at least 36 %
@@ -19,6 +20,7 @@ REPLICA_STEP = 10e-3       # V, gate difference of the two M22 replicas
 GRID = 1e-3                # V, each ramp is resampled on this input grid
 SLOPE_HALF_WIDTH = 40e-3   # V, each side of a point in the slope fit
 IB_SHARE = 7 / 8           # I_B / I_tune, XM3A against the XM13 diode
+VDS_FLOOR = 5e-3           # V, VDS errors are read against at least this, so 2 % of it is 0.1 mV
 R_SHARE = 1 / 2.5          # R / (RD + R), the bars between tail and tc
 VDS_DRIFT_LIMIT = 1e-3     # relative
 I0_DRIFT_LIMIT = 1e-3      # relative
@@ -213,8 +215,12 @@ def tail_figures(table):
 
 
 def vds_figures(table):
-    """VDS of the pair against R I_B at every code, with R and I_B read from the record."""
+    """VDS of the pair against R I_B at every code, with R and I_B read from the record.
+
+    vds_error_pct is the worst over VDS_CODES of |VDS - R I_B| against R I_B or VDS_FLOOR,
+    whichever is larger."""
     summary = {}
+    worst = []
     for code in CODES:
         means, drifts = window_values(table, code, ("vds", "itune_pin", "r_drop", "i_r"))
         check_drift(code, "VDS", drifts["vds"], VDS_DRIFT_LIMIT * abs(means["vds"]), "V")
@@ -228,7 +234,9 @@ def vds_figures(table):
         summary[f"vds_drift_{code}_pct"] = 100 * drifts["vds"] / means["vds"]
         if code == 1023:
             summary["r_mohm"] = resistance * 1e-6
-    return summary
+        if code in VDS_CODES:
+            worst.append(100 * abs(means["vds"] - target) / max(target, VDS_FLOOR))
+    return {"vds_error_pct": max(worst), **summary}
 
 
 def figures(table):

@@ -12,16 +12,18 @@ module anntune_ctrl_tb;
     logic        test = 1'b0;
     logic        start = 1'b0;
     logic [9:0]  code = 10'd512;
+    logic        div4 = 1'b0;
     logic        comp = 1'b0;
     logic        ready = 1'b1;
     logic [14:0] t;
     logic [5:0]  b;
+    logic        div4_out;
     logic        hold, ph, tm, cen, done, ovf, err;
     logic [13:0] count;
 
     anntune_ctrl dut (
-        .CLK(clk), .RST_N(rst_n), .TEST(test), .START(start), .CODE(code), .COMP(comp), .READY(ready),
-        .T(t), .B(b), .HOLD(hold), .PH(ph), .TM(tm), .CEN(cen),
+        .CLK(clk), .RST_N(rst_n), .TEST(test), .START(start), .CODE(code), .DIV4(div4), .COMP(comp),
+        .READY(ready), .T(t), .B(b), .DIV4_OUT(div4_out), .HOLD(hold), .PH(ph), .TM(tm), .CEN(cen),
         .COUNT(count), .DONE(done), .OVF(ovf), .ERR(err)
     );
 
@@ -96,7 +98,7 @@ module anntune_ctrl_tb;
         return longint'($ceil(first_ns / PERIOD)) + longint'($ceil(second_ns / PERIOD)) - 1;
     endfunction
 
-    function automatic logic known(input logic [41:0] value);
+    function automatic logic known(input logic [42:0] value);
         return !$isunknown(value);
     endfunction
 
@@ -148,7 +150,7 @@ module anntune_ctrl_tb;
             for (int c = 0; c < 1024; c += 37) begin
                 code = 10'(c);
                 #100;
-                check("outputs known", known({t, b, hold, ph, tm, cen, count, done, ovf, err}), 1);
+                check("outputs known", known({t, b, div4_out, hold, ph, tm, cen, count, done, ovf, err}), 1);
                 check("hold", hold, 0);
                 check("ph", ph, 0);
                 check("tm", tm, 0);
@@ -163,6 +165,33 @@ module anntune_ctrl_tb;
             code = 10'd63;
             #100;
             check("t at 63", t, 0);
+        end else if (name == "div4_no_clock") begin
+            // DIV4 reaches the cells with CLK stopped and in test mode alike, whatever the code
+            rst_n = 1'b0;
+            #1000;
+            rst_n = 1'b1;
+            for (int c = 0; c < 1024; c += 101) begin
+                code = 10'(c);
+                div4 = 1'b1;
+                #100;
+                check($sformatf("div4_out high at code %0d", c), div4_out, 1);
+                check($sformatf("b with div4 high at code %0d", c), b, c % 64);
+                div4 = 1'b0;
+                #100;
+                check($sformatf("div4_out low at code %0d", c), div4_out, 0);
+            end
+            ramp1_ns = 300000.0;
+            ramp2_ns = 300000.0;
+            reset_and_clock();
+            div4 = 1'b1;
+            measure();
+            check("count with div4 high", count, expected(ramp1_ns, ramp2_ns));
+            check("div4_out after count", div4_out, 1);
+            clock_on = 1'b0;
+            #20000;
+            div4 = 1'b0;
+            #100;
+            check("div4_out falls with the clock stopped", div4_out, 0);
         end else if (name == "test_falls_clock_stopped") begin
             ramp1_ns = 300000.0;
             ramp2_ns = 300000.0;

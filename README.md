@@ -1,6 +1,6 @@
 # anntune
 
-anntune is a tunable second-order Gm-C low-pass filter for the sensor inputs of a microcontroller on IHP SG13G2, on 3.3 V hv devices. Three equal transconductors and two 20 pF cap_cmim capacitors form a Butterworth biquad whose corner tunes from 4 to 40 Hz with a 10-bit current DAC. Each transconductor is a triode input pair whose drain-source voltage is held at R I_B by a three-input amplifier, with a tail current I0 = g0 VDS + beta VDS^2 (delta = 1) from replica devices and an rhigh resistor, so its differential range does not shrink at the bottom of the tuning range. A test mode measures the corner with two input-step ramps, a continuous-time comparator and a 14-bit counter, so a tester trims the part in tens of milliseconds.
+anntune is a tunable second-order Gm-C low-pass filter for the sensor inputs of a microcontroller on IHP SG13G2, on 3.3 V hv devices. Three equal transconductors and two 20 pF cap_cmim capacitors form a Butterworth biquad whose corner tunes from 4 to 40 Hz with a 10-bit current DAC and a range pin, DIV4, that divides every transconductor's output current by a further 4 for the bottom of the band. Each transconductor is a triode input pair whose drain-source voltage is held at R I_B by a three-input amplifier, with a tail current I0 = g0 VDS + beta VDS^2 (delta = 1) from replica devices and an rhigh resistor, so its differential range does not shrink at the bottom of the tuning range. A test mode measures the corner with two input-step ramps, a continuous-time comparator and a 14-bit counter, so a tester trims the part in tens of milliseconds.
 
 ```
  VIN ──► G1 ──X──► G2 ──Y──► out_buf ──► VOUT
@@ -8,7 +8,7 @@ anntune is a tunable second-order Gm-C low-pass filter for the sensor inputs of 
          │   C1, GQ    C2, comparator   │
          └──────────────────────────────┘
  IREF ──► bias_gen ──► tune_dac ──► the same ITUNE to G1, G2 and GQ
- CODE, TEST, START, CLK ──► anntune_ctrl ──► DAC selects, test switches
+ CODE, DIV4, TEST, START, CLK ──► anntune_ctrl ──► DAC selects, DIV4, test switches
 ```
 
 | Block | File | What it is |
@@ -21,6 +21,35 @@ anntune is a tunable second-order Gm-C low-pass filter for the sensor inputs of 
 | level_up, level_down, tgate | cells/ | 1.2 V to 3.3 V shifters and the test and preset switches |
 | anntune | cells/anntune.sp | analog top with C1, C2, the test-mode switches and the X and Y preset |
 | anntune_ctrl | rtl/anntune_ctrl.sv | thermometer decode, two-ramp sequencer, synchronisers for the comparator and READY, 14-bit counter |
+
+## Pins
+
+| Pin | Dir | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD | supply | 1.08 to 1.32 V | logic supply |
+| VIN | in | VCM +/- 0.4 V | filter input, held at VCM + 300 mV by the tester in test mode |
+| VCM | in | 2.1 V | signal reference |
+| VOUT | out | VCM +/- 0.4 V | filter output, 10 pF load |
+| IREF | in | 100 nA | reference current, into the pin |
+| CODE[9:0] | in | VDDD | tuning code, usable from 16 to 1023 |
+| DIV4 | in | VDDD | high divides every transconductor's output by 4, so the corner at a code falls by 4 |
+| TEST, START, RST_N | in | VDDD | test mode, start a measurement, asynchronous reset |
+| CLK | in | VDDD | 100 kHz test clock, needed only in test mode |
+| COUNT[13:0], DONE, OVF, ERR | out | VDDD | sum of both ramps, finished, saturated, comparator tripped before a ramp |
+
+CODE and DIV4 pass through anntune_ctrl without the clock, so the filter tunes with CLK stopped. DIV4 reaches the three transconductors through one level_up in the analog top (`cells/anntune.sp`). The two ranges overlap from code 256 to 1023 with DIV4 high. At the typical corner 4 Hz sits near code 164 with DIV4 high instead of code 44 with DIV4 low, so the transconductors work there at four times the VDS.
+
+## Test mode and trim
+
+With TEST high, START runs two ramps of G2 on C2, and COUNT = f_clk / (pi f0). The tester trims a part with two counts:
+
+1. COUNT at code 1023 with DIV4 low.
+2. COUNT at c2 = round(4 x 1023 x COUNT(1023) / 7958) with DIV4 high, the code that the first count predicts for 4 Hz.
+3. Both points go on one scale of DIV4-low codes, where code c with DIV4 high counts as c / 4. A line is fitted to 1 / (code COUNT) against code through the two points, and code (a + b code) = pi f_target / f_clk is solved for each target.
+4. A target below the line's corner at code 1023 with DIV4 high is written with DIV4 high, at four times the solution, and the others with DIV4 low.
+
+A count outside 150 to 16000, or ERR, rejects the part. The trim bench (`benches/trim.py`, arithmetic in `benches/trim_fit.py`) runs exactly these steps and then reads the corner at each written code and DIV4 level from the step response.
 
 ## Start-up
 
