@@ -6,11 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import seeds  # noqa: E402
 import settled  # noqa: E402
 import spice_run  # noqa: E402
 
 TOP, BOTTOM = 1023, 16
-NEWTON_CORNERS = ("tt",)   # where Newton finds code 1023 from scratch, so the two methods are compared
+NEWTON_CORNERS = ("tt",)   # where the step response and .ac are compared
 
 BOARD = """.include {header}
 .include {netlist}
@@ -37,10 +38,13 @@ AC_DECK = """anntune corner frequency at code {code}
 .param code={code}
 .include {root}/benches/lib/code.inc
 {nodesets}
+* KLU refuses nodesets on nodes without their own matrix element
+.option sparse
 
 .control
 set num_threads=1
 {live}
+{seed_figures}
 ac dec 40 {start} {stop}
 meas ac gain_dc find vdb(vout) at={start}
 let level_3db = gain_dc - 3
@@ -53,12 +57,15 @@ echo "q_{name} = $&q"
 .end
 """
 
-def corner(folder, fields, code, name, start, stop, nodesets=""):
-    deck = AC_DECK.format(code=code, board=BOARD.format(**fields), nodesets=nodesets, live=LIVE, name=name,
-                          start=start, stop=stop, **fields)
-    found = spice_run.read_figures(spice_run.run(folder, f"ac_{name}", deck), ["live", f"f0_{name}_hz", f"q_{name}"])
+def corner(folder, fields, code, name, start, stop, state):
+    """f0 and Q from .ac at an operating point seeded by a settled state, which it must land on."""
+    deck = AC_DECK.format(code=code, board=BOARD.format(**fields), nodesets=seeds.nodesets(state), live=LIVE,
+                          seed_figures=settled.seed_figures(), name=name, start=start, stop=stop, **fields)
+    found = spice_run.read_figures(spice_run.run(folder, f"ac_{name}", deck),
+                                   ["live", f"f0_{name}_hz", f"q_{name}"] + settled.seed_names())
     if found["live"] != 1:
         raise RuntimeError(f"code {code}: the filter is not live at its operating point")
+    settled.check_seeded(state, found)
     return found[f"f0_{name}_hz"], found[f"q_{name}"]
 
 def main():
@@ -77,9 +84,10 @@ def main():
         print(f"vds_drift_{name}_pct = {found['vds_drift'] * 100:.3g}")
         print(f"fit_residual_{name}_pct = {found['residual'] * 100:.3g}")
 
-    # NEWTON AND .AC
+    # .AC AT A SEEDED OPERATING POINT
     if os.environ.get("SIGNOFF_CORNER") in NEWTON_CORNERS:
-        f0_newton, q_newton = corner(folder, fields, TOP, "newton_top", 0.1, 2e3)
+        state = settled.settled_state(folder, fields, TOP, "ac_seed_top")
+        f0_newton, q_newton = corner(folder, fields, TOP, "newton_top", 0.1, 2e3, state)
         print(f"f0_top_newton_hz = {f0_newton:.5g}")
         print(f"q_top_newton = {q_newton:.4g}")
         print(f"method_error_pct = {abs(top['f3db'] / f0_newton - 1) * 100:.3g}")

@@ -73,21 +73,21 @@ XMPB_1 b ITUNE mpb_1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4
 XMPB_2 mpb_1 ITUNE VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
 * DRIVE AND OUTPUT DIVISION
-XM3_1 c3 oa m3_1 VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u ; 56 fingers of M5's 0.3u, k_out = 1/28
-XM3_2 m3_1 oa m3_2 VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u
-XM3_3 m3_2 oa m3_3 VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u
-XM3_4 m3_3 oa m3_4 VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u
-XM3_5 m3_4 oa VDD VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u
-XM4_1 c4 ob m4_1 VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u
-XM4_2 m4_1 ob m4_2 VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u
-XM4_3 m4_2 ob m4_3 VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u
-XM4_4 m4_3 ob m4_4 VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u
-XM4_5 m4_4 ob VDD VDD sg13_hv_pmos w=16.8u l=10u ng=56 as=6.72p ad=6.72p ps=78.4u pd=78.4u
-XM3C a vb1 c3 VDD sg13_hv_pmos w=28u l=1u ng=28 as=11.2p ad=11.2p ps=78.4u pd=78.4u ; 28 x M7
+XM3_1 c3 oa m3_1 VDD sg13_hv_pmos w=15u l=10u ng=50 as=6p ad=6p ps=70u pd=70u ; 50 fingers of 0.3u: M5 and M6 copy 1/25 and 14/25 of it
+XM3_2 m3_1 oa m3_2 VDD sg13_hv_pmos w=15u l=10u ng=50 as=6p ad=6p ps=70u pd=70u
+XM3_3 m3_2 oa m3_3 VDD sg13_hv_pmos w=15u l=10u ng=50 as=6p ad=6p ps=70u pd=70u
+XM3_4 m3_3 oa m3_4 VDD sg13_hv_pmos w=15u l=10u ng=50 as=6p ad=6p ps=70u pd=70u
+XM3_5 m3_4 oa VDD VDD sg13_hv_pmos w=15u l=10u ng=50 as=6p ad=6p ps=70u pd=70u
+XM4_1 c4 ob m4_1 VDD sg13_hv_pmos w=15u l=10u ng=50 as=6p ad=6p ps=70u pd=70u
+XM4_2 m4_1 ob m4_2 VDD sg13_hv_pmos w=15u l=10u ng=50 as=6p ad=6p ps=70u pd=70u
+XM4_3 m4_2 ob m4_3 VDD sg13_hv_pmos w=15u l=10u ng=50 as=6p ad=6p ps=70u pd=70u
+XM4_4 m4_3 ob m4_4 VDD sg13_hv_pmos w=15u l=10u ng=50 as=6p ad=6p ps=70u pd=70u
+XM4_5 m4_4 ob VDD VDD sg13_hv_pmos w=15u l=10u ng=50 as=6p ad=6p ps=70u pd=70u
+XM3C a vb1 c3 VDD sg13_hv_pmos w=28u l=1u ng=28 as=11.2p ad=11.2p ps=78.4u pd=78.4u ; carries the pair side current
 XM4C b vb1 c4 VDD sg13_hv_pmos w=28u l=1u ng=28 as=11.2p ad=11.2p ps=78.4u pd=78.4u
 
 * OUTPUT COPIES
-XM5_1 c5 oa m5_1 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u ; k_out = 1/28 in M3's 0.3u fingers, L = 100u, longer adds transit lag
+XM5_1 c5 oa m5_1 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u ; k_out = 1/25 in M3's 0.3u fingers, L = 100u, longer adds transit lag
 XM5_2 m5_1 oa m5_2 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
 XM5_3 m5_2 oa m5_3 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
 XM5_4 m5_3 oa m5_4 VDD sg13_hv_pmos w=1.2u l=10u ng=4 as=0.48p ad=0.48p ps=5.6u pd=5.6u
@@ -109,7 +109,7 @@ XM5Q_9 m5q_8 oa m5q_9 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.
 XM5Q_10 m5q_9 oa m5q_10 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
 XM5Q_11 m5q_10 oa m5q_11 VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
 XM5Q_12 m5q_11 oa VDD VDD sg13_hv_pmos w=0.6u l=10u ng=2 as=0.24p ad=0.24p ps=2.8u pd=2.8u
-XM6_1 c6 ob m6_1 VDD sg13_hv_pmos w=8.4u l=10u ng=28 as=3.36p ad=3.36p ps=39.2u pd=39.2u ; M4 / 2 into the fold
+XM6_1 c6 ob m6_1 VDD sg13_hv_pmos w=8.4u l=10u ng=28 as=3.36p ad=3.36p ps=39.2u pd=39.2u ; 14/25 of M4 into the 14 : 1 fold
 XM6_2 m6_1 ob m6_2 VDD sg13_hv_pmos w=8.4u l=10u ng=28 as=3.36p ad=3.36p ps=39.2u pd=39.2u
 XM6_3 m6_2 ob m6_3 VDD sg13_hv_pmos w=8.4u l=10u ng=28 as=3.36p ad=3.36p ps=39.2u pd=39.2u
 XM6_4 m6_3 ob m6_4 VDD sg13_hv_pmos w=8.4u l=10u ng=28 as=3.36p ad=3.36p ps=39.2u pd=39.2u

@@ -247,7 +247,7 @@ Transconductor
 - **Junction leakage on OUT (open).** At ss_70c_3v0, code 16, DIV4 high, unit A carries 8.7 pA and the junctions on OUT add about 1.6 pA, mostly from the drains and inner nodes of the four 10u x 30u units. Units of 30u x 10u leaked 2.8 pA. Switches at the unit drains brought it to 0.9 pA, but the stability bench's transient operating point at code 16 then stopped on "timestep too small", so the gate-steered units stay. At the 4 Hz code of ss_70c_3v0 (about code 350 with DIV4 high) the leakage is under 1 % of a branch.
 - **Output-path mismatch.** Estimated from the kit's figures (4.5 mV um pMOS, 7 mV um nMOS, gm/I from a sweep of the stacks), the path from M3 and M4 to the output has about 1.4 % sigma at code 164 with DIV4 high (M5 0.78 %, unit A of M7 0.5 %, M9 0.41 %, M10 0.52 %, M6 0.3 %, unit A of M8 0.38 %, M3 and M4 0.3 % each) and about 1.0 % at code 410 with DIV4 low, where the splitters do not count. Six mismatch samples of one cell at tt (seeds 1 to 6, the a side's gain over the b side's, M3 and M4 included, scratch transient operating points) gave 1.04 % rms at code 410 and 1.33 % rms at code 164 with DIV4 high, where the mean of -0.69 % holds the systematic part of the previous item. The 1 % budget is missed at the 4 Hz code. M5 is the largest term, and it cannot grow without more transit lag, so the next step is a copy at a larger ratio with a second splitter stage, or a lower density in M3.
 - **Noise of the output path.** One cell at code 1023, tt, input-referred from 1 to 100 Hz (scratch .noise at a transient operating point, output current into 2.1 V): 141 uV against 198 uV for the cell as landed. The output path's share fell from 146 uV (139 uV of it flicker in M9 and M10) to 46 uV (26 uV flicker), and the TIA mirror M2A, M2AD, M2B, M2BD now leads. The filter's noise bench did not run (next item).
-- **Whole-filter operating point (open).** The noise bench seeds its .noise with a KLU operating point of the whole filter. With the new output section that point falls back to ngspice's transient operating point, with or without XCF, the splitters or the gate-line switches, while the cell as landed converges. The bench therefore gives no figure yet. Scaling the filter's 423 uV by the cell's input-referred noise gives about 300 uV, which is an estimate and not a run.
+- **Whole-filter operating point (closed by a settled seed).** The noise bench seeded its .noise with a KLU operating point of the whole filter. With the revision B output section that point fell back to ngspice's transient operating point, with or without XCF, the splitters or the gate-line switches, and so did the supply bench's Newton point, whose transient then stopped at 0.59 ms on "timestep too small" at node iref. The noise bench and the .ac comparison of the ac bench now take every node from the last steps of a settled power-up (``settled_state`` in ``benches/lib/settled.py``) as nodesets of a Sparse operating point, which must land on that state within 0.1 mV on VOUT and 0.5 % on each VDS. At tt it converged in 15 s with VOUT at 2.09921 V, and .ac there gave 99.231 Hz against 98.852 Hz from the step response (0.382 %, ``signoff sim signoff/anntune.toml ac --corner tt --schematic``). The supply bench now reads the VDD current over the last time constant of a settled power-up at code 1023: 5.597 uA at tt (``signoff sim signoff/anntune.toml supply --corner tt --schematic``, 56-finger M3).
 
 Layout and extraction
 ---------------------
@@ -256,6 +256,38 @@ Layout and extraction
 - **Code 16 fell back on the extracted cell.** With merged fingers the stability bench still fell back to a transient operating point at code 16, with and without the couplings. The same netlist with the schematic's two-segment resistors in place of the drawn 56 um bars converged, and so did the drawn bars with ``gmin=1e-15``. The drawn cell has 171 rhigh bars, each a separate device with junctions to the substrate. We take the cause to be the minimum conductance that ngspice puts at each device's junctions, which over that many bars is comparable to the nanoampere currents of code 16. Both configurations set ``gmin=1e-15``. With it the schematic's ac and stability figures at tt are unchanged (99.546 Hz, 2.055 Hz and 59.05 degrees in both runs), and the extracted cell gives 55.3 degrees (``signoff sim`` of the stability bench at tt with the layout key).
 - **0.86 pF more on the TIA outputs.** The extraction puts 862 fF between oa and VDD and 894 fF between ob and VDD, besides the 0.6 pF of XCA and XCB. A re-extraction with layers removed in turn traced 518 fF to the gate poly of M3, M5 and M5Q outside the channel over the n-well (280 of the 296 fingers are M3's, 0.3 um wide with a gate-contact head at both ends), 243 fF to the gate-contact Metal1 over the well and beside VDD, and under 2 fF to the MIM's own lead. ob's extra 31 fF is its Metal4 trunk, which runs 0.3 um from VDD's trunk for 186 um. The extra load slows the VDS loop (differential crossover at code 1023 from 35.8 to 25.6 kHz) and the least margin at tt falls from 59.0 to 55.3 degrees. Wider M3 fingers or gate contacts at one end would cut it, and the trunk order would make the two sides equal. Neither is drawn yet.
 - **Whole-filter DC path on the extracted cells (closed by settled states).** With the three cells extracted, the ac bench at tt solved code 1023 (99.64 Hz, live), but its DC path of the selects from code 1023 to code 16 fell back at 2 of 51 points with ``gmin=1e-15``, at 3 without it, and at 4 with a step of 0.005 instead of 0.02 (scratch reruns of the path deck), so f0_bottom has no figure on the extracted cells. thd (0.241 %) and supply (5.42 uA) at tt are met on the extracted cells (``signoff sim signoff/anntune.toml thd --corner tt``, and ``supply``). In the clean-clone sign-off run of commit 6aeaab3 the extracted cells did better at two corners where the schematic had failed: the operating point at code 1023 converged at ss_70c_3v0 (f0 46.7 and 1.10 Hz), and the code 16 points of the stability and step benches converged at ff_0c_3v6 (55.2 degrees, 1.42 mV), both with ``gmin=1e-15``. At ss_0c_3v0 those two benches then fell back, and at ss_70c_3v0 the step bench left 6.11 mV against 5 mV, from the 0.8 V step at code 1023. Both benches now take their state from a transient operating point of their own (next section), and every whole-filter bench from a settled power-up (Whole filter, one way to a settled state).
+- **Revision B drawn.** ``layout/gm_cell.tcl`` places revision B, with M3 and M4 at 50 fingers a segment, in 341 by 645 um. The matched groups are common-centroid blocks from one procedure: half of each device's parts is spread evenly along a sequence, the other half follows in mirror order, and every row is centred in its island, so each device's centroid is the block's centre. M5, M5Q and M6 take eight rows, the M7 units two, the M8 units four, M9, M9T, M10 and M10Q four, and the TIA bias sources M0, M3A and M3B two rows finger by finger, with their cascodes in one more. The M7Q units have one finger a segment, so they share one row in which the three segments of every unit average to the row's centre. The TIA mirror devices and their cascodes are one finger each and are placed symmetrically between dummies, each cascode above its mirror device. DRC is clean, LVS matches 206 devices and 10 ports (``signoff run signoff/gm_cell.toml --only drc,lvs``), and the planted layout fault still fails DRC on LU.b. On the extracted cell at tt, dmr is 427.8 mV (427.8 mV on the schematic), vds_error 0.79 %, the band-edge lag of the code 16 ramps 1.28 mV (0.95 mV on the schematic, 2 mV allowed), div4_ratio 0.039 % and the least margin 62.6 degrees (``signoff sim signoff/gm_cell.toml dmr div4_ratio --corner tt``, ``signoff sim signoff/anntune.toml stability step --corner tt``).
+- **Gate load on oa and ob (open).** Every device but M1A to M1C now has its gate contact at the top end only, the n-well tie strips lie at the top of their channels, away from those contacts, and the sources and drains of the devices on oa and ob leave downwards into channels of their own, so the gate lines share a channel only with each other. oa and ob have twin Metal4 trunks of equal length with eight free columns on their outer sides. Extracted wiring capacitance besides XCA and XCB, which are all that the schematic has there (600 fF each):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Drawing
+       - oa to VDD
+       - ob to VDD
+       - oa, all nets
+       - ob, all nets
+       - step_pp_mv, tt
+     * - Revision A
+       - 862 fF
+       - 894 fF
+       - not read
+       - not read
+       - not run
+     * - Revision B, contacts at one end, sources and drains in the gate channels
+       - 838 fF
+       - 1008 fF
+       - 1780 fF
+       - 1887 fF
+       - 34.0
+     * - Revision B as drawn
+       - 1004 fF
+       - 996 fF
+       - 1308 fF
+       - 1297 fF
+       - 8.2
+
+  Most of it comes with the devices. One 14-finger part of M3 drawn alone in an n-well (scratch extraction) has 2.24 fF a finger from gate to well with its gate contact at one end and 2.54 fF with both, mostly the poly that the generator draws along the whole 10 um finger beside the 0.3 um channel. oa carries 314 such fingers and ob 390 (M6), which is about 0.70 and 0.87 pF before any wire. Wider fingers would cut it, but M5, M5Q and M6 copy M3 and M4 by their 0.3 um fingers. The load slows the 0.8 V step at code 1023, which is still moving in the step bench's window: 8.2 mV p-p against 5 mV (3.15 mV on the schematic). Scratch reruns of that one step (tt, first routing unless stated) gave 0.81 mV with every extracted capacitance of oa and ob removed, 5.36 mV with only those to VDD removed, 34.6 mV with 170 fF added on oa to match ob, and, on the cell as drawn without XCA and XCB, 2.62 mV with a least margin of 65.8 degrees in the stability deck. The total load and not the imbalance is the cause, so XCA and XCB would have to shrink by what the drawing adds. That is a schematic change and has not been made or run at the other corners.
 
 Whole filter
 ------------

@@ -147,6 +147,16 @@ The plan was read by reviewers who had no part in it and who were given only the
      - serious
      - Every whole-filter bench powers up from 0 V, writes its code, waits 5 / (zeta omega0) and checks VOUT and every VDS settled and every tail live (``benches/lib/settled.py``). f0 and Q come from a fit of the response to a 20 mV input step, which agrees with .ac at Newton's operating point within 0.289 % at code 1023 and tt.
      - ``f0_top``, ``f0_bottom``, ``function`` and ``startup`` at every corner, and the ``ac_methods`` row at tt, in every sign-off run. In the clean-clone run of commit 8d9a3c1 every locked row of the transistors has a figure at each of its corners.
+   * - R22
+     - VDS at the bottom codes was 80 % above R I_B, so the range still shrank with the code.
+     - serious
+     - The TIA's mirrors, M0, M3A and M3B are cascoded, so each pair of devices that must copy sees equal drain voltages, and level diodes keep the cascodes' avalanche current out of the mirror.
+     - ``vds_error`` and ``dmr`` rows of ``signoff/gm_cell.toml`` and ``dmr`` and ``dmr_spread`` of ``signoff/anntune.toml``, every corner. On the schematic at tt: 0.815 % worst VDS error, 427.9 mV and 21.0 % (``signoff sim signoff/gm_cell.toml dmr --corner tt --schematic``).
+   * - R23
+     - The offset and noise budgets were not built, and at the 4 Hz code of one range they could not be.
+     - serious
+     - DIV4 moves the 4 Hz point to about code 166 at tt. The output path and the fold mirror were sized for matching and noise, with the matched area of the DIV4 path on splitter units whose gates sit on DC lines.
+     - ``offset_4hz``, ``offset_40hz`` and ``noise`` rows, open: the cascoded TIA raised its own offset share (design notes, revision B items).
    * - R24
      - The trim row had no bench in CI, because the count under d_cosim takes about an hour a corner.
      - serious
@@ -157,3 +167,23 @@ The plan was read by reviewers who had no part in it and who were given only the
      - serious
      - The count run stops when DONE rises, and the corner comes from the step response (R21).
      - ``function_tt`` and ``function`` rows, met at every corner in the clean-clone run of commit 8d9a3c1 (2.30 % at tt, 2.84 % at worst); ``make function`` at tt printed its three figures in 5.3 minutes.
+   * - R26
+     - With DIV4 the trim as written needed four counts and up to 193 ms.
+     - serious
+     - Two counts across the ranges: code 1023 with DIV4 low, then the predicted 4 Hz code with DIV4 high, fitted on one scale of DIV4-low codes.
+     - ``trim`` row at every corner, and the ``div4_ratio`` row of ``signoff/gm_cell.toml`` (0.052 % at tt, 0.202 % at ff_0c_3v6, schematic).
+   * - R27
+     - f0_bottom with DIV4 high would need 2 to 6 s of settling a corner.
+     - serious
+     - f0_top and f0_bottom are read with DIV4 low.
+     - ``f0_top`` and ``f0_bottom`` rows at every corner.
+   * - R28
+     - The offset budget left out R_X, which doubles the TIA's share.
+     - serious
+     - The per-device table counts R_X. The tie that carries no current near balance is the third attempt on the TIA (design notes).
+     - ``offset_4hz`` and ``offset_40hz`` rows, open.
+   * - R29
+     - The output path's phase lag had no budget and would cost about 4 % of corner.
+     - serious
+     - Fold and splitter devices sized for lag and matching together, the splitter units short. The trim bench prints the step-response corner against the count line's f0 at each trimmed code.
+     - ``trim`` and ``function`` rows; ``corner_line_error_*`` figures of the trim bench.

@@ -5,43 +5,73 @@
 # segments is a series stack, segment k from name_k-1 to name_k.
 set devices {
     M13    p    2     10  8   1  {ITUNE ITUNE VDD}
-    M0     p    2     10  21  1  {tail ITUNE VDD}
-    M3A    p    2     10  7   1  {oa ITUNE VDD}
-    M3B    p    2     10  7   1  {ob ITUNE VDD}
+    M0     p    2     10  21  1  {t0 ITUNE VDD}
+    M0C    p    2     2   6   1  {tail vb1 t0}
+    M3A    p    2     10  7   1  {t3a ITUNE VDD}
+    M3AC   p    2     2   2   1  {oa vb1 t3a}
+    M3B    p    2     10  7   1  {t3b ITUNE VDD}
+    M3BC   p    2     2   2   1  {ob vb1 t3b}
     M1A    pw   10    10  4   1  {da a sa}
     M1B    pw   10    10  4   1  {db b sb}
     M1C    pw   10    10  4   1  {dc s tc}
-    M2AD   n    4     10  1   1  {da da VSS}
-    M2A    n    4     10  1   1  {oa da VSS}
-    M2BD   n    4     10  1   1  {db db VSS}
-    M2B    n    4     10  1   1  {ob db VSS}
-    M2CD   n    4     10  1   1  {dc dc VSS}
+    M2AL   n    1     10  1   1  {oa oa la}
+    M2AC   n    4     10  1   1  {la dc xa}
+    M2A    n    4     10  1   1  {xa da VSS}
+    M2ADC  n    4     10  1   1  {da dc xad}
+    M2AD   n    4     10  1   1  {xad da VSS}
+    M2BL   n    1     10  1   1  {ob ob lb}
+    M2BC   n    4     10  1   1  {lb dc xb}
+    M2B    n    4     10  1   1  {xb db VSS}
+    M2BDC  n    4     10  1   1  {db dc xbd}
+    M2BD   n    4     10  1   1  {xbd db VSS}
+    M2CD   n    0.3   15  1   1  {dc dc VSS}
     M1     n    0.35  10  1   4  {a INP s}
     M2     n    0.35  10  1   4  {b INN s}
     MKA    n    0.3   10  1   1  {a a s}
     MKB    n    0.3   10  1   1  {b b s}
     MPA    p    0.3   10  1   2  {a ITUNE VDD}
     MPB    p    0.3   10  1   2  {b ITUNE VDD}
-    M3     p    0.3   10  56  5  {c3 oa VDD}
-    M4     p    0.3   10  56  5  {c4 ob VDD}
+    M3     p    0.3   10  50  5  {c3 oa VDD}
+    M4     p    0.3   10  50  5  {c4 ob VDD}
     M3C    p    1     1   28  1  {a vb1 c3}
     M4C    p    1     1   28  1  {b vb1 c4}
-    M5     p    0.3   10  2   5  {c5 oa VDD}
-    M6     p    0.3   10  2   5  {c6 ob VDD}
-    M5Q    p    0.3   10  1   6  {c5q oa VDD}
-    M6Q    p    0.3   10  1   6  {c6q ob VDD}
-    M7     p    1     1   1   1  {OUT vb1 c5}
-    M8     p    1     1   1   1  {f vb1 c6}
-    M7Q    p    1     1   1   1  {OUTQ vb1 c5q}
-    M8Q    p    1     1   1   1  {fq vb1 c6q}
-    M9     n    0.3   10  1   3  {f9 f VSS}
-    M11    n    1     2   1   1  {f vb2 f9}
-    M10    n    0.3   10  1   3  {f10 f VSS}
-    M12    n    1     2   1   1  {OUT vb2 f10}
-    M9Q    n    0.3   10  1   3  {f9q fq VSS}
-    M11Q   n    1     2   1   1  {fq vb2 f9q}
-    M10Q   n    0.3   10  1   3  {f10q fq VSS}
-    M12Q   n    1     2   1   1  {OUTQ vb2 f10q}
+    M5     p    0.3   10  4   10 {c5 oa VDD}
+    M5Q    p    0.3   10  2   12 {c5q oa VDD}
+    M6     p    0.3   10  28  5  {c6 ob VDD}
+    M7A    p    5     10  2   3  {OUT vb1 c5}
+    M7B    p    5     10  2   3  {OUT vb1_keep c5}
+    M7BX   p    5     10  2   3  {VSS vb1_dump c5}
+    M7C    p    5     10  2   3  {OUT vb1_keep c5}
+    M7CX   p    5     10  2   3  {VSS vb1_dump c5}
+    M7D    p    5     10  2   3  {OUT vb1_keep c5}
+    M7DX   p    5     10  2   3  {VSS vb1_dump c5}
+    M7QA   p    2     10  1   3  {OUTQ vb1 c5q}
+    M7QB   p    2     10  1   3  {OUTQ vb1_keep c5q}
+    M7QBX  p    2     10  1   3  {VSS vb1_dump c5q}
+    M7QC   p    2     10  1   3  {OUTQ vb1_keep c5q}
+    M7QCX  p    2     10  1   3  {VSS vb1_dump c5q}
+    M7QD   p    2     10  1   3  {OUTQ vb1_keep c5q}
+    M7QDX  p    2     10  1   3  {VSS vb1_dump c5q}
+    M8A    p    5     10  12  1  {f vb1 c6}
+    M8B    p    5     10  12  1  {f vb1_keep c6}
+    M8BX   p    5     10  12  1  {VSS vb1_dump c6}
+    M8C    p    5     10  12  1  {f vb1_keep c6}
+    M8CX   p    5     10  12  1  {VSS vb1_dump c6}
+    M8D    p    5     10  12  1  {f vb1_keep c6}
+    M8DX   p    5     10  12  1  {VSS vb1_dump c6}
+    MKP    p    1     0.4 1   1  {vb1_keep DIV4H vb1}
+    MKN    n    1     0.45 1  1  {vb1_keep DIV4B vb1}
+    MKU    p    1     0.4 1   1  {vb1_keep DIV4B VDD}
+    MDP    p    1     0.4 1   1  {vb1_dump DIV4B vb1}
+    MDN    n    1     0.45 1  1  {vb1_dump DIV4H vb1}
+    MDU    p    1     0.4 1   1  {vb1_dump DIV4H VDD}
+    M9     n    4     10  56  1  {f9 f VSS}
+    M9T    n    2.2   10  1   1  {f9 f VSS}
+    M11    n    7     2   4   1  {f vb2 f9}
+    M10    n    4     10  12  3  {f10 f VSS}
+    M12    n    2     2   1   1  {OUT vb2 f10}
+    M10Q   n    4     10  5   3  {f10q f VSS}
+    M12Q   n    0.84  2   1   1  {OUTQ vb2 f10q}
     MSG    p    0.3   10  1   1  {vg ITUNE VDD}
     MSD    n    1     10  1   1  {vg vg VSS}
     MSC    n    10    10  2   1  {h vg s}
@@ -99,26 +129,26 @@ set capacitors {
     XCS_2  50  50  {s VSS}
     XCS_3  50  50  {s VSS}
     XCS_4  50  50  {s VSS}
+    XCF    34  34  {VDD f}
 }
 
-set ports {VDD VSS INP INN OUT OUTQ ITUNE IBIAS}
+set ports {VDD VSS INP INN OUT OUTQ ITUNE IBIAS DIV4H DIV4B}
 
 array set resistor {}
 foreach {name length ends} $resistors {set resistor($name) [list $length $ends]}
 
-# Spread the bars of several resistors evenly along one row
-proc interleave {names} {
-    global resistor bar_target
+# Spread tokens evenly along a sequence, {token count ...}
+proc spread {counts} {
     set total 0
-    foreach name $names {
-        set count($name) [expr {max(1, round([lindex $resistor($name) 0] / $bar_target))}]
+    foreach {name n} $counts {
+        set count($name) $n
         set placed($name) 0
-        incr total $count($name)
+        incr total $n
     }
     set order {}
     for {set i 0} {$i < $total} {incr i} {
         set best ""
-        foreach name $names {
+        foreach {name n} $counts {
             if {$placed($name) >= $count($name)} continue
             set lag [expr {($i + 0.5) * $count($name) / double($total) - $placed($name)}]
             if {$best eq "" || $lag > $best_lag} {set best $name; set best_lag $lag}
@@ -129,12 +159,22 @@ proc interleave {names} {
     return $order
 }
 
+# Bars of several resistors interleaved along one row
+proc interleave {names} {
+    global resistor bar_target
+    set counts {}
+    foreach name $names {
+        lappend counts $name [expr {max(1, round([lindex $resistor($name) 0] / $bar_target))}]
+    }
+    return [spread $counts]
+}
+
 # FLOORPLAN
 # Islands from bottom to top, each {kind rows}. A token names a device segment
 # (M3_2), a device or a resistor bar. A segment named n times is drawn as n parts
 # with fingers/n fingers each. DN:dev and DP:dev are dummies of dev's unit.
 # The capacitors lie over the resistor bars, which use no metal above Metal2 there.
-set cap_row {XCS_1 XCS_2 XCA XCB XCS_3 XCS_4}
+set cap_row {XCS_1 XCS_2 XCA XCF XCB XCS_3 XCS_4}
 proc segments {name} {
     global devices
     return [lindex $devices [expr {[lsearch -exact $devices $name] + 5}]]
@@ -148,34 +188,108 @@ proc abba {a b} {
     }
     return $row
 }
+
+# Common-centroid block: {token parts ...} spread over half the sequence, the
+# other half mirrored, so that the block is symmetric about its centre point.
+# An odd part goes to the middle. Every row is closed by two dummies.
+proc centroid {counts rows dummy} {
+    set middle {}
+    set members [dict create]
+    foreach {name n} $counts {
+        set group [regsub {_[0-9]+$} $name ""]
+        if {$n >= 2} {dict lappend members $group {*}[lrepeat [expr {$n / 2}] $name]}
+        if {$n % 2} {lappend middle $name}
+    }
+    # Devices spread evenly, and the parts of each device taken in turn
+    set half {}
+    dict for {group names} $members {lappend half $group [llength $names]}
+    set order {}
+    foreach group [spread $half] {
+        set names [dict get $members $group]
+        lappend order [lindex $names 0]
+        dict set members $group [lrange $names 1 end]
+    }
+    set sequence [concat $order $middle [lreverse $order]]
+    set per_row [expr {int(ceil([llength $sequence] / double($rows)))}]
+    set pad [expr {$per_row * $rows - [llength $sequence]}]
+    set mid [expr {[llength $sequence] / 2}]
+    set sequence [concat [lrepeat [expr {$pad / 2}] $dummy] \
+        [lrange $sequence 0 [expr {$mid - 1}]] [lrepeat [expr {$pad % 2}] $dummy] \
+        [lrange $sequence $mid end] [lrepeat [expr {$pad / 2}] $dummy]]
+    set block {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row [lrange $sequence [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
+        lappend block [concat $dummy $row $dummy]
+    }
+    return $block
+}
+# One row of an odd number of three-segment units, each unit centred on the row:
+# segment 1 of unit u in slot u of the first third, segment 2 in slot
+# u + (n - 1) / 2 mod n of the second, and segment 3 where the slots add up.
+proc centred_triples {units dummy} {
+    set n [llength $units]
+    set row [lrepeat [expr {3 * $n}] ""]
+    for {set u 0} {$u < $n} {incr u} {
+        set unit [lindex $units $u]
+        set second [expr {($u + ($n - 1) / 2) % $n}]
+        set third [expr {3 * ($n - 1) / 2 - $u - $second}]
+        lset row $u ${unit}_1
+        lset row [expr {$n + $second}] ${unit}_2
+        lset row [expr {2 * $n + $third}] ${unit}_3
+    }
+    return [list [concat $dummy $row $dummy]]
+}
+proc stack_parts {name parts} {
+    set counts {}
+    for {set k 1} {$k <= [segments $name]} {incr k} {lappend counts ${name}_$k $parts}
+    return $counts
+}
+
 set cc_rows {}
 for {set k 1} {$k <= [segments M3]} {incr k} {
     lappend cc_rows [list M3_$k M4_$k] [list M4_$k M3_$k] [list M3_$k M4_$k] [list M4_$k M3_$k]
 }
-set div_row {}
-for {set k 1} {$k <= [segments M5]} {incr k} {lappend div_row M5_$k M6_$k M6_$k M5_$k}
+
+# Output copies, splitters and fold mirror, each a common-centroid block
+set copy_rows [centroid [concat [stack_parts M6 4] [stack_parts M5 2] [stack_parts M5Q 2]] 8 DP:M5]
+set split_units {A B BX C CX D DX}
+set split_counts {}
+set fold_counts {}
+foreach unit $split_units {
+    lappend split_counts {*}[stack_parts M7$unit 2]
+    lappend fold_counts M8$unit 4
+}
+set split_rows [centroid $split_counts 2 DP:M7A]
+set tap_rows [centred_triples [lmap unit $split_units {string cat M7Q $unit}] DP:M7QA]
+set fold_split_rows [centroid $fold_counts 4 DP:M8A]
+set mirror_rows [centroid [concat M9 8 [stack_parts M10 4] [stack_parts M10Q 5] M9T 1] 4 DN:M9]
+
+# TIA bias sources finger by finger, and their cascodes
+set source_rows [centroid {M3A 7 M0 21 M3B 7} 2 DP:M0]
+set cascode_row [lindex [centroid {M3AC 2 M0C 6 M3BC 2} 1 DP:M0C] 0]
 
 set floorplan [list \
     res [list [concat [interleave {RDA RDB RDC R R1}] [interleave {RX}]]] \
-    n [list \
+    n [concat [list \
         [concat DN:M1 [abba M1 M2] DN:M1] \
         [concat DN:M21 [abba M21 M22] DN:M21] \
-        [concat DN:M34 [abba M34 M35] DN:M34] \
-        [concat DN:M9 [abba M9 M10] DN:M9 [abba M9Q M10Q] DN:M9] \
-        {M2AD M2A M2BD M2B M2CD MKA MKB MSD MWD MWA MWB MB6_1 MB6_2 MB6_3 MB6_4 MB7_1 MB7_2 MB7_3 MB7_4} \
-        {M11 M12 M11Q M12Q M29 M40 M21C M22C M36 MB5 MSC}] \
-    p [concat $cc_rows [list \
-        [concat DP:M5 $div_row DP:M5] \
-        [concat DP:M5Q [abba M5Q M6Q] DP:M5Q] \
-        {M3A M13 M3B} \
-        {M0} \
-        {M31 MB0 MB1 MB4 MSG MHD MHM} \
+        [concat DN:M34 [abba M34 M35] DN:M34]] \
+        $mirror_rows [list \
+        {DN:M2A M2A M2AD M2BD M2B DN:M2A} \
+        {DN:M2AC M2AC M2ADC M2BDC M2BC DN:M2AC} \
+        {MKA MWA M2AL M2CD M2BL MWB MKB} \
+        {MSD MWD MKN MDN MB6_1 MB6_2 MB6_3 MB6_4 MB7_1 MB7_2 MB7_3 MB7_4} \
+        {M11 M12 M12Q M29 M40 M21C M22C M36 MB5 MSC}]] \
+    p [concat $cc_rows $copy_rows $split_rows $tap_rows $fold_split_rows $source_rows [list \
+        $cascode_row \
+        {M13 M31 MB0 MB1 MB4 MSG MHD MHM} \
         {MPA_1 MPA_2 MPB_1 MPB_2 M23 M24 M25 M26 M37 M38 M27 M28 MB3_1 MB3_2 MB3_3 MB3_4} \
-        {M3C M4C M7 M8 M7Q M8Q}]] \
+        {M3C M4C MKP MKU MDP MDU}]] \
     pw [list {M1A M1B M1C M1C M1B M1A M1A M1B M1C M1C M1B M1A}] \
 ]
 
 # GEOMETRY
+set tia_outputs {oa ob}
 set grid 0.005
 set pitch 0.6          ;# wire pitch on metal 2 to 4
 set half 0.15          ;# half wire width
@@ -225,8 +339,11 @@ proc make_cell {gen params} {
 proc mos_params {type w l nf} {
     set gen [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
     set guard [expr {$type eq "pw" ? 1 : 0}]
+    set bottom $guard
+    # Gate contacts at the top end only, for less gate poly and Metal1 over the well.
+    # A guarded device keeps both, because its ring needs the pSD enclosure.
     return [list $gen [list w $w l $l nf $nf guard $guard conn_gates 1 polycov 20 \
-        viasrc 0 viadrn 0 viagate 0]]
+        topc 1 botc $bottom viasrc 0 viadrn 0 viagate 0]]
 }
 
 # DEVICE SEGMENTS
@@ -273,14 +390,14 @@ foreach {name w l nets} $capacitors {set capacitor($name) [list $w $l $nets]}
 # Each item: cell key, x offset in its row, and pins {net dx dy layer side}
 # relative to its centre. Side up or down picks the channel that the pin uses.
 proc mos_item {name type w l nf nets} {
-    global cellinfo
+    global cellinfo tia_outputs
     lassign [mos_params $type $w $l $nf] gen params
     set key [make_cell $gen $params]
     lassign $cellinfo($key) cell bbox labels
     lassign $nets drain gate source
     set xs {}
     foreach {label xy} $labels {
-        if {[regexp {^[DS][0-9]*$} $label]} {lappend xs [lindex $xy 0]}
+        if {[regexp {^[DS][0-9]*$} $label]} {lassign $xy x diff_y; lappend xs $x}
         if {$label eq "G"} {set gxy $xy}
     }
     set xs [lsort -real $xs]
@@ -289,12 +406,18 @@ proc mos_item {name type w l nf nets} {
     lassign $bbox bx1 by1 bx2 by2
     set cx [expr {($bx1 + $bx2) / 2.0}]
     set cy [expr {($by1 + $by2) / 2.0}]
+    # Sources and drains leave downwards where a short gate leaves no room for a
+    # Metal2 stub between theirs, and under the TIA outputs, to keep oa and ob
+    # out of channels full of stack nodes
+    set side [expr {abs([lindex $gxy 0] - $x0) < 0.6 || $gate in $tia_outputs ? "down" : "up"}]
     set pins {}
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $source : $drain}]
-        lappend pins [list $net [expr {$x0 + $k * $step - $cx}] [expr {-$cy}] diff up]
+        lappend pins [list $net [expr {$x0 + $k * $step - $cx}] [expr {$diff_y - $cy}] diff $side]
     }
-    lappend pins [list $gate [expr {[lindex $gxy 0] - $cx}] [expr {[lindex $gxy 1] - $cy}] gate up]
+    # The gate strip runs over every finger, so the gate pin may also sit on the last one
+    set gx [expr {[lindex $gxy 0] - $cx}]
+    lappend pins [list $gate $gx [expr {[lindex $gxy 1] - $cy}] gate up [expr {$gx + ($nf - 1) * $step}]]
     set extra {}
     if {$type eq "pw"} {
         # bulk on source: strap the source column to the device's own well ring
@@ -402,7 +525,32 @@ foreach {kind rows} $floorplan {
         if {$kind eq "res"} {set items [concat $items [cap_items $row_width]]}
         lappend rowlist [list $items $row_width $height]
     }
-    lappend islands [list $kind $rowlist]
+
+    # Rows centred in their island, so that a common-centroid block keeps its centre.
+    # A gate pin of oa or ob goes to the end of its device nearer the centre, where
+    # their trunks run, to keep their tracks short.
+    set width 0.0
+    foreach row $rowlist {set width [expr {max($width, [lindex $row 1])}]}
+    set centred {}
+    foreach row $rowlist {
+        lassign $row items row_width height
+        set shift [snap [expr {($width - $row_width) / 2.0}]]
+        set moved {}
+        foreach item $items {
+            set xc [expr {[lindex $item 2] + $shift}]
+            set pins {}
+            foreach pin [lindex $item 3] {
+                lassign $pin net dx dy layer side other
+                if {$other ne "" && $net in $tia_outputs} {
+                    if {abs($xc + $other - $width / 2.0) < abs($xc + $dx - $width / 2.0)} {set dx $other}
+                }
+                lappend pins [list $net $dx $dy $layer $side]
+            }
+            lappend moved [lreplace $item 2 3 $xc $pins]
+        }
+        lappend centred [list $moved [expr {$row_width + $shift}] $height]
+    }
+    lappend islands [list $kind $centred]
 }
 
 # Channels: every row has one above, and one below if a pin points down
@@ -468,7 +616,26 @@ foreach island $islands {
         }
     }
 }
+# oa and ob get twin trunks with eight free columns on their outer sides, so that
+# both see the same neighbours
+set xs {}
+foreach net $tia_outputs {lappend xs {*}[dict get $net_xs $net]}
+set xs [lsort -real $xs]
+set slot [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch)}]
+for {set step 0} {1} {incr step} {
+    set centre [expr {$slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+    set free 1
+    for {set column [expr {$centre - 11}]} {$column <= $centre + 11} {incr column} {
+        if {[dict exists $used $column]} {set free 0; break}
+    }
+    if {$free} break
+}
+for {set column [expr {$centre - 11}]} {$column <= $centre + 11} {incr column} {dict set used $column 1}
+dict set trunks oa [expr {($centre - 3) * $pitch}]
+dict set trunks ob [expr {($centre + 3) * $pitch}]
+
 foreach net [lsort [dict keys $net_channels]] {
+    if {$net in $tia_outputs} continue
     if {[dict size [dict get $net_channels $net]] < 2 && $net ni $ports} continue
     set xs [lsort -real [dict get $net_xs $net]]
     set slot [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $pitch)}]
@@ -525,8 +692,13 @@ proc channel_height {ch {kind ""}} {
     if {[dict exists $channel_tracks $ch]} {
         set height [expr {[dict get $channel_tracks $ch] * $pitch + 1.0}]
     }
-    # Room for a well tie strip clear of the thick-oxide edges on both sides
+    # Room for a well tie strip clear of the thick-oxide edges on both sides. In the
+    # n-well it lies near the top of the channel, clear of the tracks, which hold the
+    # gate lines there.
     if {$kind in {n p}} {set height [expr {max($height, 2.6)}]}
+    if {$kind eq "p" && [dict exists $channel_tracks $ch]} {
+        set height [expr {max($height, [dict get $channel_tracks $ch] * $pitch + 2.65)}]
+    }
     return $height
 }
 
@@ -553,8 +725,9 @@ foreach island $islands rowinfo $island_channels {
         lappend placed [list $items [expr {$y + $height / 2.0}] $kind $below $above]
         set y [expr {$y + $height}]
         dict set channel_y $above $y
-        if {$kind in {n p}} {lappend tie_strips [list $kind [expr {$y + 1.25}]]}
-        set y [expr {$y + [channel_height $above $kind]}]
+        set channel [channel_height $above $kind]
+        if {$kind in {n p}} {lappend tie_strips [list $kind [expr {$y + $channel - 1.35}]]}
+        set y [expr {$y + $channel}]
     }
     if {$ring} {set y [expr {$y + $ring_clear}]}
     lappend island_boxes [list $kind 0.0 $y_bottom [expr {$x_start + $width + $ring_clear}] $y]
@@ -668,8 +841,11 @@ dict for {ch nets} $track_of {
         }
     }
 }
+set twin_ys {}
+foreach net $tia_outputs {lappend twin_ys {*}[dict get $trunk_span $net]}
 dict for {net ys} $trunk_span {
     set tx [trunk_x $net]
+    if {$net in $tia_outputs} {set ys $twin_ys}
     set ys [lsort -real $ys]
     set top [expr {max([lindex $ys end], [lindex $ys 0] + 0.5)}]
     rect m4 [expr {$tx - $half}] [expr {[lindex $ys 0] - $half}] [expr {$tx + $half}] [expr {$top + $half}]

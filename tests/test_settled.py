@@ -146,3 +146,54 @@ def test_board_takes_the_div4_pin():
     text = settled.board(fields, settled.code_sequence([], div4=True))
     assert "+ b0 b1 b2 b3 b4 b5 div4 tm ph hold cen cmpo ready anntune" in text
     assert "Vdiv4 div4_source 0 PWL(0 0 10u 0 110u {vddd*1})" in text
+
+
+def seeded_state(vout=2.1, vds=0.1):
+    state = {"v(vout)": [2.0, vout]}
+    for cell in settled.CELLS:
+        state[f"v(xdut.{cell}.s)"] = [0.5, 0.9]
+        state[f"v(xdut.{cell}.a)"] = [0.6, 0.9 + vds]
+    return state
+
+
+def seeded_point(vout=2.1, vds=None):
+    found = {"vout_op": vout}
+    for cell in settled.CELLS:
+        found[f"vds_{cell}_op"] = (vds or {}).get(cell, 0.1)
+    return found
+
+
+def test_seeded_point_on_the_settled_state():
+    vout_move, vds_move = settled.check_seeded(seeded_state(), seeded_point(vout=2.10005, vds={"xg2": 0.1002}))
+    assert vout_move == pytest.approx(50e-6)
+    assert vds_move == pytest.approx(0.002)
+
+
+def test_seeded_point_off_the_settled_state_is_refused():
+    with pytest.raises(RuntimeError, match="VOUT"):
+        settled.check_seeded(seeded_state(), seeded_point(vout=2.1002))
+    with pytest.raises(RuntimeError, match="VOUT"):
+        settled.check_seeded(seeded_state(), seeded_point(vout=2.0998))
+    # a factor of 2 in one VDS, either way
+    with pytest.raises(RuntimeError, match="xgq"):
+        settled.check_seeded(seeded_state(), seeded_point(vds={"xgq": 0.2}))
+    with pytest.raises(RuntimeError, match="xg1"):
+        settled.check_seeded(seeded_state(), seeded_point(vds={"xg1": 0.05}))
+
+
+def test_seeded_point_reads_the_last_point_of_the_state():
+    # the first point of the record is far from the operating point, the last one on it
+    assert settled.check_seeded(seeded_state(vout=2.1), seeded_point(vout=2.1))[0] == pytest.approx(0)
+
+
+def test_seeded_point_with_a_missing_figure_fails():
+    found = seeded_point()
+    del found["vds_xg1_op"]
+    with pytest.raises(KeyError):
+        settled.check_seeded(seeded_state(), found)
+
+
+def test_seed_figures_name_every_cell():
+    text = settled.seed_figures()
+    for name in settled.seed_names():
+        assert f'echo "{name} = ' in text

@@ -9,6 +9,7 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES / "post"))
+import seeds  # noqa: E402
 import settling  # noqa: E402
 import spice_run  # noqa: E402
 import step_fit  # noqa: E402
@@ -94,6 +95,24 @@ wrdata {table} {saves}
 .endc
 .end
 """
+
+STATE_DECK = """anntune {title}
+{board}
+.option trtol=1
+
+.control
+set num_threads=1
+tran {max_step} {stop} {start} {max_step} uic
+set filetype=ascii
+write {raw}
+.endc
+.end
+"""
+
+# A Newton point seeded by the settled state must land on it: VOUT within 0.1 mV, each VDS within
+# 0.5 %, as the settled checks ask over the last time constant.
+SEED_VOUT_V = VOUT_DRIFT_MV * 1e-3
+SEED_VDS = VDS_DRIFT
 
 
 # BOARD
@@ -217,8 +236,8 @@ def settle_s(f0_hz, q=Q_PLAN):
 def planned_f0(code, corner=None, f0_top=None, div4=False):
     """A low estimate of the corner frequency at a code and DIV4 level, for planning a wait.
 
-    Gm per code is highest at the bottom codes (the VDS error there raises it), so scaling the top
-    code's corner (DIV4 low) linearly with the code never overestimates it.
+    The top code's corner (DIV4 low) is scaled linearly with the code. Where that overestimates the
+    corner, the bench finds the filter unsettled at its step and waits twice as long.
     """
     if f0_top is None:
         corner = corner if corner is not None else os.environ.get("SIGNOFF_CORNER")
@@ -321,8 +340,8 @@ def corner_frequency(folder, fields, code, name, f0_guess=None, vin="2.1", div4=
 
     The filter powers up at its code and DIV4 level, waits CELLS_UP_MS and then 5 / (zeta omega0) of
     the estimate, is checked settled and live over the last time constant, and VIN steps by STEP_MV.
-    A wait that turns out shorter than 5 / (zeta omega0) of the measured f0 and Q is run once more,
-    longer.
+    A filter still moving at the step, or a wait shorter than 5 / (zeta omega0) of the measured f0
+    and Q, is run once more, longer.
     """
     state = f"code {code} with DIV4 high" if div4 else f"code {code}"
     guess = f0_guess if f0_guess is not None else planned_f0(code, div4=div4)
@@ -339,7 +358,14 @@ def corner_frequency(folder, fields, code, name, f0_guess=None, vin="2.1", div4=
         window = settle_s(guess) / SETTLE_TIME_CONSTANTS
         end = table["time"][-1]
         check_live(table, CELLS_UP_MS * 1e-3, end)
-        found = check_settled(table, step_time - window, step_time)
+        try:
+            found = check_settled(table, step_time - window, step_time)
+        except RuntimeError:
+            # The estimate was high, so the wait fell short before the step: wait twice as long.
+            if attempt:
+                raise
+            guess /= 2
+            continue
         fit = step_fit.fit_step(table["time"], table["v(vout)"], step_time, end - step_time, guess)
         gain = fit["size"] / (STEP_MV * 1e-3)
         if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
@@ -353,3 +379,54 @@ def corner_frequency(folder, fields, code, name, f0_guess=None, vin="2.1", div4=
                     "table": table}
         guess = PLAN_MARGIN * fit["f0"] * Q_PLAN / fit["q"]
     raise RuntimeError(f"{state}: the wait still falls short of 5 / (zeta omega0) after a second run")
+
+
+# SETTLED STATE AS A SEED
+
+def settled_state(folder, fields, code, name, div4=False):
+    """Every node of the filter after a power-up and the wait of CELLS_UP_MS and 5 / (zeta omega0).
+
+    Only the last steps are kept, so the whole netlist's nodes fit in a small record.
+    """
+    f0 = planned_f0(code, div4=div4)
+    max_step = max_step_s(f0)
+    stop = CELLS_UP_MS * 1e-3 + settle_s(f0)
+    raw = f"{name}.raw"
+    text = board(fields, code_sequence([], first=code, div4=div4))
+    spice_run.run(folder, name, STATE_DECK.format(title=f"settled state at code {code}", board=text,
+                                                  max_step=f"{max_step:.4g}", stop=f"{stop + max_step / 2:.9g}",
+                                                  start=f"{stop - 3 * max_step:.9g}", raw=raw))
+    table = seeds.read_ascii_raw(folder / raw)
+    if table["time"][-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"{name}: the transient ended at {table['time'][-1]:g} s of {stop:g} s")
+    return table
+
+
+def seed_figures():
+    """Lines of a .control section that print VOUT and each VDS at the operating point."""
+    lines = ['let vout_at_op = v(vout)', 'echo "vout_op = $&vout_at_op"']
+    for cell in CELLS:
+        lines.append(f"let vds_{cell}_at_op = v(xdut.{cell}.a) - v(xdut.{cell}.s)")
+        lines.append(f'echo "vds_{cell}_op = $&vds_{cell}_at_op"')
+    return "\n".join(lines)
+
+
+def seed_names():
+    return ["vout_op"] + [f"vds_{cell}_op" for cell in CELLS]
+
+
+def check_seeded(state, found):
+    """Raise unless the seeded operating point sits on the settled state; return the largest moves."""
+    vout_move = found["vout_op"] - state["v(vout)"][-1]
+    if abs(vout_move) > SEED_VOUT_V:
+        raise RuntimeError(f"the operating point has VOUT {vout_move * 1e3:.3g} mV from the settled state, "
+                           f"more than {SEED_VOUT_V * 1e3:g} mV")
+    worst = 0.0
+    for cell in CELLS:
+        settled_vds = state[f"v(xdut.{cell}.a)"][-1] - state[f"v(xdut.{cell}.s)"][-1]
+        move = found[f"vds_{cell}_op"] / settled_vds - 1
+        if abs(move) > SEED_VDS:
+            raise RuntimeError(f"the operating point has VDS of {cell} {move * 100:.3g} % from the settled "
+                               f"state, more than {SEED_VDS * 100:g} %")
+        worst = max(worst, abs(move))
+    return vout_move, worst
