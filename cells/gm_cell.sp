@@ -7,21 +7,24 @@ XM13 ITUNE ITUNE VDD VDD sg13_hv_pmos w=16u l=10u ng=8 as=6.4p ad=6.4p ps=38.4u 
 * M0, M3A and M3B are cascoded to one drain voltage, so the tail is exactly 3 I_B and M1C
 * gets the I_B that M1A and M1B do not take. At code 16 an error of 0.3 % between the
 * branch currents is already 0.1 mV of VDS.
-XM0 t0 ITUNE VDD VDD sg13_hv_pmos w=42u l=10u ng=21 as=16.8p ad=16.8p ps=100.8u pd=100.8u ; 3 I_B
+XM0_1 t0 ITUNE m0_1 VDD sg13_hv_pmos w=84u l=10u ng=42 as=33.6p ad=33.6p ps=201.6u pd=201.6u ; 3 I_B, built as XM3A
+XM0_2 m0_1 ITUNE VDD VDD sg13_hv_pmos w=84u l=10u ng=42 as=33.6p ad=33.6p ps=201.6u pd=201.6u
 XM0C tail vb1 t0 VDD sg13_hv_pmos w=12u l=2u ng=6 as=4.8p ad=4.8p ps=28.8u pd=28.8u
-XM3A t3a ITUNE VDD VDD sg13_hv_pmos w=14u l=10u ng=7 as=5.6p ad=5.6p ps=33.6u pd=33.6u ; I_B = 7/8 I_tune, 98 nA at code 1023
+XM3A_1 t3a ITUNE m3a_1 VDD sg13_hv_pmos w=28u l=10u ng=14 as=11.2p ad=11.2p ps=67.2u pd=67.2u ; I_B = 7/8 I_tune, two 14u x 10u in parallel by two in series, 560 um2
+XM3A_2 m3a_1 ITUNE VDD VDD sg13_hv_pmos w=28u l=10u ng=14 as=11.2p ad=11.2p ps=67.2u pd=67.2u
 XM3AC oa vb1 t3a VDD sg13_hv_pmos w=4u l=2u ng=2 as=1.6p ad=1.6p ps=9.6u pd=9.6u ; same current density as XM0C
-XM3B t3b ITUNE VDD VDD sg13_hv_pmos w=14u l=10u ng=7 as=5.6p ad=5.6p ps=33.6u pd=33.6u
+XM3B_1 t3b ITUNE m3b_1 VDD sg13_hv_pmos w=28u l=10u ng=14 as=11.2p ad=11.2p ps=67.2u pd=67.2u
+XM3B_2 m3b_1 ITUNE VDD VDD sg13_hv_pmos w=28u l=10u ng=14 as=11.2p ad=11.2p ps=67.2u pd=67.2u
 XM3BC ob vb1 t3b VDD sg13_hv_pmos w=4u l=2u ng=2 as=1.6p ad=1.6p ps=9.6u pd=9.6u
 XM1A da a sa sa sg13_hv_pmos w=40u l=10u ng=4 as=16p ad=16p ps=83.2u pd=83.2u ; weak inversion, bulk on source
 XM1B db b sb sb sg13_hv_pmos w=40u l=10u ng=4 as=16p ad=16p ps=83.2u pd=83.2u
 XM1C dc s tc tc sg13_hv_pmos w=40u l=10u ng=4 as=16p ad=16p ps=83.2u pd=83.2u
-XRDA_1 tail rda_1 VSS rhigh w=0.5u l=672u b=0 ; RD = 1.5 R, holds the TIA gm near 1/RD at high codes
-XRDA_2 rda_1 sa VSS rhigh w=0.5u l=672u b=0
-XRDB_1 tail rdb_1 VSS rhigh w=0.5u l=672u b=0
-XRDB_2 rdb_1 sb VSS rhigh w=0.5u l=672u b=0
-XRDC_1 tail rdc_1 VSS rhigh w=0.5u l=672u b=0
-XRDC_2 rdc_1 tr VSS rhigh w=0.5u l=672u b=0
+XRDA_1 tail rda_1 VSS rhigh w=0.5u l=224u b=0 ; RD = R / 2, R / 4 left 39 degrees of differential margin at code 1023
+XRDA_2 rda_1 sa VSS rhigh w=0.5u l=224u b=0
+XRDB_1 tail rdb_1 VSS rhigh w=0.5u l=224u b=0
+XRDB_2 rdb_1 sb VSS rhigh w=0.5u l=224u b=0
+XRDC_1 tail rdc_1 VSS rhigh w=0.5u l=224u b=0
+XRDC_2 rdc_1 tr VSS rhigh w=0.5u l=224u b=0
 XR_1 tr r_1 VSS rhigh w=0.5u l=224u b=0 ; R = 2.9 Mohm, VDS = R I_B = 0.29 V at code 1023
 XR_2 r_1 r_2 VSS rhigh w=0.5u l=224u b=0
 XR_3 r_2 r_3 VSS rhigh w=0.5u l=224u b=0
@@ -34,15 +37,16 @@ XR_4 r_3 tc VSS rhigh w=0.5u l=224u b=0
 * current in it took 0.3 % of I_B at code 16, which gave 0.4 mV of VDS.
 XM2AL oa oa la VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XM2AC la dc xa VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XM2A xa da VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2A xa da VSS VSS sg13_hv_nmos w=100u l=10u ng=10 as=40p ad=40p ps=208u pd=208u ; 1000 um2, 0.22 mV of Vt sigma
 XM2ADC da dc xad VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XM2AD xad da VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2AD xad da VSS VSS sg13_hv_nmos w=100u l=10u ng=10 as=40p ad=40p ps=208u pd=208u
 XM2BL ob ob lb VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XM2BC lb dc xb VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XM2B xb db VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XM2B xb db VSS VSS sg13_hv_nmos w=100u l=10u ng=10 as=40p ad=40p ps=208u pd=208u
 XM2BDC db dc xbd VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XM2BD xbd db VSS VSS sg13_hv_nmos w=4u l=10u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XM2CD dc dc VSS VSS sg13_hv_nmos w=0.3u l=15u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u ; 1/20 of a cascode, cascode bias
+XM2BD xbd db VSS VSS sg13_hv_nmos w=100u l=10u ng=10 as=40p ad=40p ps=208u pd=208u
+XM2CD_1 dc dc m2cd_1 VSS sg13_hv_nmos w=0.3u l=7.5u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u ; 0.3u x 15u in two segments, 1/20 of a cascode, cascode bias
+XM2CD_2 m2cd_1 dc VSS VSS sg13_hv_nmos w=0.3u l=7.5u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 
 * INPUT PAIR
 XM1_1 a INP m1_1 VSS sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u ; beta about 1.1 uA/V2 in triode
@@ -58,8 +62,13 @@ XM2_4 m2_3 INN s VSS sg13_hv_nmos w=0.35u l=10u ng=1 as=0.14p ad=0.14p ps=1.5u p
 * With one pair device weak or off, its drain is tied to the other, regulated drain, so that
 * side's loop sees a resistive drain instead of a second integrator. At balance it carries
 * no current. A TIA offset adds its voltage over R_X to the output, so R_X is kept large.
-XRX_1 a rx_1 VSS rhigh w=0.5u l=1544u b=0 ; R_X = 10 Mohm, largest value that settles a 0.8 V step
-XRX_2 rx_1 b VSS rhigh w=0.5u l=1544u b=0
+* It must carry DC. With the tie through a series cap the cell could stay after overload
+* with one drain on its clamp, and pMOS that conduct only at large |a - b| did not stop
+* the limit cycle.
+XRX_1 a rx_1 VSS rhigh w=0.5u l=1544u b=0 ; R_X = 20 Mohm, 40 Mohm still rang 1.1 mV p-p after a 0.8 V step
+XRX_2 rx_1 rx_2 VSS rhigh w=0.5u l=1544u b=0
+XRX_3 rx_2 rx_3 VSS rhigh w=0.5u l=1544u b=0
+XRX_4 rx_3 b VSS rhigh w=0.5u l=1544u b=0
 
 * DRAIN CLAMPS
 * With one pair device off, its drain sits on the clamp at the pull-up current, about one
@@ -274,8 +283,12 @@ XMB3_3 mb3_2 vb1 mb3_3 VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8
 XMB3_4 mb3_3 vb1 VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * COMPENSATION
-XCA oa VDD cap_cmim w=20u l=20u ; 0.6 pF with the M3 gates, dominant pole of the differential loop
+XCA oa VDD cap_cmim w=20u l=20u ; 0.6 pF with the M3 gates
 XCB ob VDD cap_cmim w=20u l=20u
+* Only the differential loop sees XCAB, so it slows the loop that RD = R / 2 left fast at
+* code 1023 without adding the TIA output cap that costs common-mode margin at code 16.
+* A larger XCAB slows the loop at code 16, where the dmr bench's ramps then lag.
+XCAB oa ob cap_cmim w=30u l=30u ; 1.35 pF, dominant pole of the differential loop
 * The tail node moves only in common mode. Its 15 pF makes the a, b, s cluster the dominant
 * pole of the common-mode loop, which otherwise has two integrating nodes (oa/ob and s).
 XCS s VSS cap_cmim w=100u l=100u

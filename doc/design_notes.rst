@@ -191,6 +191,111 @@ Transconductor
   - The same with RD = 0.5 R. The TIA came to 21 mV (mirror 20.3 and 17.8 mV per mV, XM3A and XM3B 15.3). The least margin fell from 62.3 to 50.4 degrees (differential, code 1023, crossover 67 kHz) and to 46.0 degrees with 1 pF more on oa and ob (common mode, code 16). The noise bench's operating point fell back with this cell, so it has no noise figure.
 
   RD sets most of the mirror's gain into VDS at the top code (RD I_B is 0.43 V against nUT of about 35 mV at code 1023), so the noise and offset budgets both need RD far lower, with the loop's gm held at high codes another way, then about 1000 um2 a mirror device, 400 um2 for XM3A and XM3B, and a drain tie that carries no current near balance.
+- **Third attempt on the TIA's offset and noise (revision B).** The mirror bottoms' Vt error and flicker noise reach VDS through nUT + RD I_B, and R_X then about doubles what reaches the input. RD is now R / 2 (two 224u bars in each branch), the mirror bottoms are 1000 um2 each (100u by 10u in 10 fingers), XM3A and XM3B are 2 x 2 of their old 14u by 10u device (560 um2, two 10u segments in series), and XM0 is built the same way at three times the width so that its ratio to XM3A stays exact. R_X is 20 Mohm (four 1544u bars). XCAB, 1.35 pF of cap_cmim from oa to ob, slows the differential loop that the lower RD left too fast at code 1023, and the common-mode loop does not see it. At code 1023 and tt the mirror's gain into VDS falls from about 13 to 5 times nUT.
+
+  Offset per mV of Vt and share, one cell at tt (scratch op decks, transient operating point, then Newton from nodesets of it with no fallback, .ac at 1 mHz from a 0 V source in series with each gate). The shares add up against the TIA's 6 mV at code 164:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Device
+       - Area
+       - Code 164, per mV
+       - Code 164, share
+       - Code 410, per mV
+       - Code 410, share
+     * - XM2A, XM2AD, XM2B, XM2BD
+       - 1000 um2
+       - 15.6 mV
+       - 3.44 mV each
+       - 9.3 mV
+       - 2.06 mV each
+     * - XM3A, XM3B
+       - 560 um2
+       - 12.9 mV
+       - 2.44 mV each
+       - 7.0 mV
+       - 1.32 mV each
+     * - XM1A, XM1B
+       - 400 um2
+       - 8.6 mV
+       - 1.93 mV each
+       - 3.3 mV
+       - 0.74 mV each
+     * - Cascodes, XM1C, XM0, XM2CD
+       -
+       - under 0.02 mV
+       - negligible
+       - under 0.01 mV
+       - negligible
+     * - TIA, root sum of squares
+       -
+       -
+       - 8.2 mV (65.4 mV before)
+       -
+       - 4.6 mV
+
+  The same decks give, for the revision B cell before the change, 28.7 mV per mV for the mirror bottoms, 27.6 for XM3A and 10.7 for XM1A at code 164. Code 164 still misses the 6 mV by 2.2 mV (open). The cell's input noise from 1 to 100 Hz at code 1023 (scratch .noise, input at INP, output current into 2.1 V) is 61.6 uV against 195.6 uV before in the same deck. Each mirror bottom now gives 9.7 uV (88 uV before), and the output path (M10 36.8, M5 30.8, M9 14.7, M6 12.3 uV) and the pair (15.2 uV a side) lead. Scaled by the filter's 423 uV at a cell figure of 198 uV (revision A), the filter would give about 132 uV, which is an estimate and not a run of the noise bench. The phase of ob - oa at f0 = Gm / (2 pi 20 pF), against its value at 1 mHz, is 1.82 mrad at code 1023 (3.83 before) and 2.17 mrad at code 410 (3.50 before), both with DIV4 low, and 0.72 mrad at code 164 with DIV4 high (0.87 before). The lag of Gm itself is 4.57 and 4.49 mrad at codes 1023 and 410 (6.56 and 5.81 before).
+
+  Loop checks (``signoff sim signoff/anntune.toml stability step --corner CORNER --schematic``):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Differential 1023, 16
+       - Common mode 1023, 16
+       - step_pp_mv
+     * - tt
+       - 48.8, 87.5 deg
+       - 52.3, 48.0 deg
+       - 2.55
+     * - ss_0c_3v0
+       - no figure
+       - no figure
+       - 1.63
+     * - ss_70c_3v0
+       - no figure
+       - no figure
+       - no figure
+     * - ff_0c_3v6
+       - no figure
+       - no figure
+       - 0.88
+
+  At the three other corners the stability bench's transient operating point stopped on "timestep too small" at the bench's IBIAS diode (bias_ref), and at ss_70c_3v0 the step bench's at code 16 as well, so those rows have no figure (open). XCAB causes it: without XCAB the code 16 point at ss_70c_3v0 runs and gives 85.0 and 49.6 degrees, and with 400 um2 mirror bottoms and XCAB it stops again. XCAB behind a 0.73 Mohm bar runs there but has not settled to 1 mV by the end of the 50 ms operating point (8.2 mV). A differential compensation that the transient operating point survives is the next step.
+
+  The dmr bench at tt (``signoff sim signoff/gm_cell.toml dmr --corner tt --schematic``) gives a least range of 424.2 mV and a spread of 20.9 %, and the largest ramp lag is 0.83 mV at code 16 (its post script's functions on a scratch rerun of the same deck). The post script reads R as the drop from tail to tc divided by 2.5, which holds only for RD = 1.5 R, so the ``vds_error`` row reads 68 % with this cell. With the divisor at 1.5 the same record gives 1.57 % (worst at code 16, 0.77 % at code 1023). ``R_SHARE`` in ``benches/post/dmr_range.py`` must follow RD.
+
+  Tried and not kept, all at tt:
+
+  - RD = 0, with the pMOS tie below. The loop at code 1023 oscillated (differential margin -61 degrees), and -50 degrees with 2.4 pF on oa and ob behind a 1.45 Mohm zero resistor, probably because the pole at a and the mirror pole then sit near the crossover.
+  - RD = R / 4 with 4 pF of XCAB. Differential margin 38.7 degrees at code 1023, probably because less of M1A's gate capacitance is bootstrapped by RD, so the pole at a moves down.
+  - A tie of two pMOS from a to b with their gates on s, which conduct only when a drain is about a threshold above s. The 0.8 V step at code 1023 left b cycling at 288 mV p-p. With R_X in series with 1.9 pF in place of the pMOS (offset 6.3 mV at code 164) the step left 3.15 mV p-p, but the dmr ramps came back into the 10 % band only at 0.41, 0.27 and 0.17 V at codes 256, 64 and 16, against 0.46, 0.43 and 0.43 V going out. The cell holds a second state with one drain on its clamp, which only a DC tie removes. The same tie with 40 Mohm of DC path in parallel powered up at code 1023 with VDS at 67 mV and -2.5 nA at zero input.
+  - R_X at 10 Mohm with 2.4 pF of XCAB. The code 16 ramps lagged by 2.3 mV, over the dmr bench's 2 mV. With 0.86 pF the TIA gave 10.0 mV at code 164. At 40 Mohm the step bench read 3.8 mV p-p and 1.1 mV of ringing after the 0.8 V step at code 1023.
+
+  Start-up is slower (open). One cell from 0 V at code 16 with DIV4 high (scratch power-up, supply ramp of 100 us, ``uic``) holds VDS within 5 % of its value at 30 ms from the times below, against the cell before the change in the same deck (which read 7.3 ms at tt in the earlier deck):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Before
+       - Now
+     * - tt
+       - 8.5 ms
+       - 15.4 ms
+     * - ss_0c_3v0
+       - 8.1 ms
+       - 10.3 ms
+     * - ss_70c_3v0
+       - 20.3 ms
+       - 26.6 ms
+     * - ff_0c_3v6
+       - 6.9 ms
+       - 8.5 ms
+
+  ITUNE takes about 2 ms instead of 1 ms at tt, because XM0, XM3A and XM3B now put about 2800 um2 of gate on it, and s then rises later and VDS swings slowly about its final value. With the R_X tie through a series cap in place of the linear one (otherwise the same cell, read at 20 ms), 15.9 ms with 2.4 pF of XCAB became 11.9 ms without it, 15.8 ms with 1.2 pF and 12.0 ms with 1.2 pF and 600 um2 mirror bottoms, so XCAB and the mirror gates both add to it.
 - **Output division with DIV4 (revision B).** Each cell's output current is now divided in two stages so that DIV4 high divides it by a further 4 without touching oa, ob or the current in M3 and M4. The a side copies oa at M3 / 28 (M5, 120 um2, L = 100u) and the b side copies ob at M4 / 2 (M6) into a 14 : 1 fold mirror (M9 : M10, 2240 and 1440 um2). Each copy feeds four equal cascode units on its drain. Unit A always goes to the output, and with DIV4 high units B to D are steered to VSS by switching their gates between vb1 and VDD (vb1_keep, vb1_dump). The split is set by the unit geometry, so the ratio holds at every corner. The tap has its own copy (M5Q) and splitter on the a side and shares the fold diode on the b side. The copies draw 78 nA from VDD at code 1023 (tt), against 14 nA before, which leaves about 70 nA of the 0.15 uA for the cascode bias chain (not measured here). ``div4_ratio`` (``signoff sim signoff/gm_cell.toml div4_ratio --corner CORNER --schematic``, nominal devices) reads Gm at codes 256 and 1023 from transient operating points and a 10 mHz .ac:
 
   .. list-table::

@@ -21,7 +21,7 @@ GRID = 1e-3                # V, each ramp is resampled on this input grid
 SLOPE_HALF_WIDTH = 40e-3   # V, each side of a point in the slope fit
 IB_SHARE = 7 / 8           # I_B / I_tune, XM3A against the XM13 diode
 VDS_FLOOR = 5e-3           # V, VDS errors are read against at least this, so 2 % of it is 0.1 mV
-R_SHARE = 1 / 2.5          # R / (RD + R), the bars between tail and tc
+R_SHARE = 1 / 1.5          # R / (RD + R) with RD = R / 2, the bars between tail and tc
 VDS_DRIFT_LIMIT = 1e-3     # relative
 I0_DRIFT_LIMIT = 1e-3      # relative
 IOUT_DRIFT_LIMIT = 0.1e-3  # V, referred to the input through Gm0

@@ -103,7 +103,7 @@ def record(scales, sign=1.0, held=False, lag=0.0, drift=None):
     columns = {"code_value": code, "vdiff": vdiff, "window_flag": window, "iout": iout, "ioutq": iout * 5 / 12,
                "vds": pair_vds, "i0": i0,
                "irepa": np.full_like(time, I22 - GM22 * 5e-3), "irepb": np.full_like(time, I22 + GM22 * 5e-3),
-               "itune_pin": itune, "r_drop": 2.5 * R * I_R_SHARE * ib, "i_r": I_R_SHARE * ib}
+               "itune_pin": itune, "r_drop": 1.5 * R * I_R_SHARE * ib, "i_r": I_R_SHARE * ib}
     for name, (level, change) in (drift or {}).items():
         rows = np.flatnonzero(code == level)
         hold = rows[vdiff[rows] == 0]
