@@ -80,8 +80,8 @@ foreach code 1023 16
     alter itune_closed dc = 1760p
     alter itune_open dc = 1760p
     alter itune_hold dc = 1760p
-    optran 0 0 0 10u 50m 0
-    echo "transient_op_16_s = 50e-3"
+    optran 0 0 0 10u 100m 0
+    echo "transient_op_16_s = 100e-3"
     set window = 5m
     set window_step = 10u
   end

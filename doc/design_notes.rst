@@ -361,7 +361,7 @@ Layout and extraction
 - **Code 16 fell back on the extracted cell.** With merged fingers the stability bench still fell back to a transient operating point at code 16, with and without the couplings. The same netlist with the schematic's two-segment resistors in place of the drawn 56 um bars converged, and so did the drawn bars with ``gmin=1e-15``. The drawn cell has 171 rhigh bars, each a separate device with junctions to the substrate. We take the cause to be the minimum conductance that ngspice puts at each device's junctions, which over that many bars is comparable to the nanoampere currents of code 16. Both configurations set ``gmin=1e-15``. With it the schematic's ac and stability figures at tt are unchanged (99.546 Hz, 2.055 Hz and 59.05 degrees in both runs), and the extracted cell gives 55.3 degrees (``signoff sim`` of the stability bench at tt with the layout key).
 - **0.86 pF more on the TIA outputs.** The extraction puts 862 fF between oa and VDD and 894 fF between ob and VDD, besides the 0.6 pF of XCA and XCB. A re-extraction with layers removed in turn traced 518 fF to the gate poly of M3, M5 and M5Q outside the channel over the n-well (280 of the 296 fingers are M3's, 0.3 um wide with a gate-contact head at both ends), 243 fF to the gate-contact Metal1 over the well and beside VDD, and under 2 fF to the MIM's own lead. ob's extra 31 fF is its Metal4 trunk, which runs 0.3 um from VDD's trunk for 186 um. The extra load slows the VDS loop (differential crossover at code 1023 from 35.8 to 25.6 kHz) and the least margin at tt falls from 59.0 to 55.3 degrees. Wider M3 fingers or gate contacts at one end would cut it, and the trunk order would make the two sides equal. Neither is drawn yet.
 - **Whole-filter DC path on the extracted cells (closed by settled states).** With the three cells extracted, the ac bench at tt solved code 1023 (99.64 Hz, live), but its DC path of the selects from code 1023 to code 16 fell back at 2 of 51 points with ``gmin=1e-15``, at 3 without it, and at 4 with a step of 0.005 instead of 0.02 (scratch reruns of the path deck), so f0_bottom has no figure on the extracted cells. thd (0.241 %) and supply (5.42 uA) at tt are met on the extracted cells (``signoff sim signoff/anntune.toml thd --corner tt``, and ``supply``). In the clean-clone sign-off run of commit 6aeaab3 the extracted cells did better at two corners where the schematic had failed: the operating point at code 1023 converged at ss_70c_3v0 (f0 46.7 and 1.10 Hz), and the code 16 points of the stability and step benches converged at ff_0c_3v6 (55.2 degrees, 1.42 mV), both with ``gmin=1e-15``. At ss_0c_3v0 those two benches then fell back, and at ss_70c_3v0 the step bench left 6.11 mV against 5 mV, from the 0.8 V step at code 1023. Both benches now take their state from a transient operating point of their own (next section), and every whole-filter bench from a settled power-up (Whole filter, one way to a settled state).
-- **Revision B drawn.** ``layout/gm_cell.tcl`` places revision B, with M3 and M4 at 50 fingers a segment, in 341 by 645 um. The matched groups are common-centroid blocks from one procedure: half of each device's parts is spread evenly along a sequence, the other half follows in mirror order, and every row is centred in its island, so each device's centroid is the block's centre. M5, M5Q and M6 take eight rows, the M7 units two, the M8 units four, M9, M9T, M10 and M10Q four, and the TIA bias sources M0, M3A and M3B two rows finger by finger, with their cascodes in one more. The M7Q units have one finger a segment, so they share one row in which the three segments of every unit average to the row's centre. The TIA mirror devices and their cascodes are one finger each and are placed symmetrically between dummies, each cascode above its mirror device. DRC is clean, LVS matches 206 devices and 10 ports (``signoff run signoff/gm_cell.toml --only drc,lvs``), and the planted layout fault still fails DRC on LU.b. On the extracted cell at tt, dmr is 427.8 mV (427.8 mV on the schematic), vds_error 0.79 %, the band-edge lag of the code 16 ramps 1.28 mV (0.95 mV on the schematic, 2 mV allowed), div4_ratio 0.039 % and the least margin 62.6 degrees (``signoff sim signoff/gm_cell.toml dmr div4_ratio --corner tt``, ``signoff sim signoff/anntune.toml stability step --corner tt``).
+- **Revision B drawn.** ``layout/gm_cell.tcl`` places revision B with the resized TIA in 344 by 722 um. The matched groups are common-centroid blocks from one procedure: half of each device's parts is spread evenly along a sequence, the other half follows in mirror order, and every row is centred in its island, so each device's centroid is the block's centre. M5, M5Q and M6 take eight rows, the M7 units two, the M8 units four, M9, M9T, M10 and M10Q four, and the TIA bias sources M0, M3A and M3B (two series segments each) eight rows finger by finger, with their cascodes in one more. The M7Q units have one finger a segment, so they share one row in which the three segments of every unit average to the row's centre. The TIA mirror devices (ten 10 um fingers each) are split over two rows of five-finger parts, placed symmetrically between dummies with each cascode beside its device, and dummies of the cascode's size hold the cascodes' places in the other row. XCAB lies between XCA and XCB over the resistor bars, whose pitch went from 1.8 to 1.9 um so that the eight capacitors fit over them. DRC is clean, LVS matches 222 devices and 10 ports (``signoff run signoff/gm_cell.toml --only drc,lvs``), and the planted layout fault still fails DRC on LU.b. The extraction puts 1006 fF from oa to VDD and 1001 fF from ob to VDD besides XCA and XCB, and 1323 and 1331 fF to all nets. Of that, 148 fF lies between oa and ob besides XCAB, and a scratch extraction without XCAB still had 145 fF there, so it comes with the wiring and not with the new capacitor. On the extracted cell at tt, dmr is 424.0 mV, vds_error 1.63 %, the band-edge lag of the code 16 ramps 1.16 mV, div4_ratio 0.039 %, the least margin 50.1 degrees (differential, code 1023) and step_pp_mv 2.54 mV (``signoff sim signoff/gm_cell.toml dmr div4_ratio --corner tt``, ``signoff sim signoff/anntune.toml stability step --corner tt``). The schematic was not rerun for comparison.
 - **Gate load on oa and ob (open).** Every device but M1A to M1C now has its gate contact at the top end only, the n-well tie strips lie at the top of their channels, away from those contacts, and the sources and drains of the devices on oa and ob leave downwards into channels of their own, so the gate lines share a channel only with each other. oa and ob have twin Metal4 trunks of equal length with eight free columns on their outer sides. Extracted wiring capacitance besides XCA and XCB, which are all that the schematic has there (600 fF each):
 
   .. list-table::
@@ -385,14 +385,20 @@ Layout and extraction
        - 1780 fF
        - 1887 fF
        - 34.0
-     * - Revision B as drawn
+     * - Revision B before the TIA resize
        - 1004 fF
        - 996 fF
        - 1308 fF
        - 1297 fF
        - 8.2
+     * - Revision B with the resized TIA and XCAB
+       - 1006 fF
+       - 1001 fF
+       - 1323 fF
+       - 1331 fF
+       - 2.54
 
-  Most of it comes with the devices. One 14-finger part of M3 drawn alone in an n-well (scratch extraction) has 2.24 fF a finger from gate to well with its gate contact at one end and 2.54 fF with both, mostly the poly that the generator draws along the whole 10 um finger beside the 0.3 um channel. oa carries 314 such fingers and ob 390 (M6), which is about 0.70 and 0.87 pF before any wire. Wider fingers would cut it, but M5, M5Q and M6 copy M3 and M4 by their 0.3 um fingers. The load slows the 0.8 V step at code 1023, which is still moving in the step bench's window: 8.2 mV p-p against 5 mV (3.15 mV on the schematic). Scratch reruns of that one step (tt, first routing unless stated) gave 0.81 mV with every extracted capacitance of oa and ob removed, 5.36 mV with only those to VDD removed, 34.6 mV with 170 fF added on oa to match ob, and, on the cell as drawn without XCA and XCB, 2.62 mV with a least margin of 65.8 degrees in the stability deck. The total load and not the imbalance is the cause, so XCA and XCB would have to shrink by what the drawing adds. That is a schematic change and has not been made or run at the other corners.
+  Most of it comes with the devices. One 14-finger part of M3 drawn alone in an n-well (scratch extraction) has 2.24 fF a finger from gate to well with its gate contact at one end and 2.54 fF with both, mostly the poly that the generator draws along the whole 10 um finger beside the 0.3 um channel. oa carries 314 such fingers and ob 390 (M6), which is about 0.70 and 0.87 pF before any wire. Wider fingers would cut it, but M5, M5Q and M6 copy M3 and M4 by their 0.3 um fingers. The load slows the 0.8 V step at code 1023, which is still moving in the step bench's window: 8.2 mV p-p against 5 mV (3.15 mV on the schematic). Scratch reruns of that one step (tt, first routing unless stated) gave 0.81 mV with every extracted capacitance of oa and ob removed, 5.36 mV with only those to VDD removed, 34.6 mV with 170 fF added on oa to match ob, and, on the cell as drawn without XCA and XCB, 2.62 mV with a least margin of 65.8 degrees in the stability deck. The total load and not the imbalance is the cause, so XCA and XCB would have to shrink by what the drawing adds. That is a schematic change and has not been made or run at the other corners. With the TIA resized (RD = R / 2, XCAB across oa and ob) the same wiring load leaves 2.54 mV at tt on the extracted cell, within the 5 mV, and the other corners have not been run on this drawing.
 
 Whole filter
 ------------

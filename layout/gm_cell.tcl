@@ -5,26 +5,26 @@
 # segments is a series stack, segment k from name_k-1 to name_k.
 set devices {
     M13    p    2     10  8   1  {ITUNE ITUNE VDD}
-    M0     p    2     10  21  1  {t0 ITUNE VDD}
+    M0     p    2     10  42  2  {t0 ITUNE VDD}
     M0C    p    2     2   6   1  {tail vb1 t0}
-    M3A    p    2     10  7   1  {t3a ITUNE VDD}
+    M3A    p    2     10  14  2  {t3a ITUNE VDD}
     M3AC   p    2     2   2   1  {oa vb1 t3a}
-    M3B    p    2     10  7   1  {t3b ITUNE VDD}
+    M3B    p    2     10  14  2  {t3b ITUNE VDD}
     M3BC   p    2     2   2   1  {ob vb1 t3b}
     M1A    pw   10    10  4   1  {da a sa}
     M1B    pw   10    10  4   1  {db b sb}
     M1C    pw   10    10  4   1  {dc s tc}
     M2AL   n    1     10  1   1  {oa oa la}
     M2AC   n    4     10  1   1  {la dc xa}
-    M2A    n    4     10  1   1  {xa da VSS}
+    M2A    n    10    10  10  1  {xa da VSS}
     M2ADC  n    4     10  1   1  {da dc xad}
-    M2AD   n    4     10  1   1  {xad da VSS}
+    M2AD   n    10    10  10  1  {xad da VSS}
     M2BL   n    1     10  1   1  {ob ob lb}
     M2BC   n    4     10  1   1  {lb dc xb}
-    M2B    n    4     10  1   1  {xb db VSS}
+    M2B    n    10    10  10  1  {xb db VSS}
     M2BDC  n    4     10  1   1  {db dc xbd}
-    M2BD   n    4     10  1   1  {xbd db VSS}
-    M2CD   n    0.3   15  1   1  {dc dc VSS}
+    M2BD   n    10    10  10  1  {xbd db VSS}
+    M2CD   n    0.3   7.5 1   2  {dc dc VSS}
     M1     n    0.35  10  1   4  {a INP s}
     M2     n    0.35  10  1   4  {b INN s}
     MKA    n    0.3   10  1   1  {a a s}
@@ -110,12 +110,12 @@ set devices {
 # RESISTORS
 # name  length  {end end}, rhigh 0.5 um wide, drawn as straight bars near 56 um
 set resistors {
-    RDA  1344  {tail sa}
-    RDB  1344  {tail sb}
-    RDC  1344  {tail tr}
+    RDA  448   {tail sa}
+    RDB  448   {tail sb}
+    RDC  448   {tail tr}
     R    896   {tr tc}
     R1   1568  {g21 v0}
-    RX   3088  {a b}
+    RX   6176  {a b}
 }
 set bar_target 56.0
 
@@ -125,6 +125,7 @@ set bar_target 56.0
 set capacitors {
     XCA    20  20  {oa VDD}
     XCB    20  20  {ob VDD}
+    XCAB   30  30  {oa ob}
     XCS_1  50  50  {s VSS}
     XCS_2  50  50  {s VSS}
     XCS_3  50  50  {s VSS}
@@ -174,7 +175,7 @@ proc interleave {names} {
 # (M3_2), a device or a resistor bar. A segment named n times is drawn as n parts
 # with fingers/n fingers each. DN:dev and DP:dev are dummies of dev's unit.
 # The capacitors lie over the resistor bars, which use no metal above Metal2 there.
-set cap_row {XCS_1 XCS_2 XCA XCF XCB XCS_3 XCS_4}
+set cap_row {XCS_1 XCF XCS_2 XCA XCAB XCB XCS_3 XCS_4}
 proc segments {name} {
     global devices
     return [lindex $devices [expr {[lsearch -exact $devices $name] + 5}]]
@@ -265,9 +266,12 @@ set fold_split_rows [centroid $fold_counts 4 DP:M8A]
 set mirror_rows [centroid [concat M9 8 [stack_parts M10 4] [stack_parts M10Q 5] M9T 1] 4 DN:M9]
 
 # TIA bias sources finger by finger, and their cascodes
-set source_rows [centroid {M3A 7 M0 21 M3B 7} 2 DP:M0]
+set source_rows [centroid [concat [stack_parts M3A 14] [stack_parts M0 42] [stack_parts M3B 14]] 8 DP:M0]
 set cascode_row [lindex [centroid {M3AC 2 M0C 6 M3BC 2} 1 DP:M0C] 0]
 
+# The TIA mirror devices are split over two rows, each cascode beside its device.
+# Dummies of the cascode's size hold its place in the other row, so that the
+# parts of each mirror device lie in one column.
 set floorplan [list \
     res [list [concat [interleave {RDA RDB RDC R R1}] [interleave {RX}]]] \
     n [concat [list \
@@ -275,9 +279,9 @@ set floorplan [list \
         [concat DN:M21 [abba M21 M22] DN:M21] \
         [concat DN:M34 [abba M34 M35] DN:M34]] \
         $mirror_rows [list \
-        {DN:M2A M2A M2AD M2BD M2B DN:M2A} \
-        {DN:M2AC M2AC M2ADC M2BDC M2BC DN:M2AC} \
-        {MKA MWA M2AL M2CD M2BL MWB MKB} \
+        {DN:M2A DN:M2AC M2A M2AD DN:M2AC DN:M2AC M2BD M2B DN:M2AC DN:M2A} \
+        {DN:M2A M2AC M2A M2AD M2ADC M2BDC M2BD M2B M2BC DN:M2A} \
+        {MKA MWA M2AL M2CD_1 M2CD_2 M2BL MWB MKB} \
         {MSD MWD MKN MDN MB6_1 MB6_2 MB6_3 MB6_4 MB7_1 MB7_2 MB7_3 MB7_4} \
         {M11 M12 M12Q M29 M40 M21C M22C M36 MB5 MSC}]] \
     p [concat $cc_rows $copy_rows $split_rows $tap_rows $fold_split_rows $source_rows [list \
@@ -295,7 +299,7 @@ set pitch 0.6          ;# wire pitch on metal 2 to 4
 set half 0.15          ;# half wire width
 set gap 1.0            ;# between devices in a row
 set gap_own 3.0        ;# between devices with their own wells
-set bar_pitch 1.8
+set bar_pitch 1.9      ;# wide enough for the capacitor row above the bars
 set ring_clear 2.0     ;# ring centre line to the nearest device or track
 set island_gap 3.0
 
@@ -473,31 +477,35 @@ proc token_item {token} {
 # down from its tab, each through a via stack to Metal2.
 proc cap_items {row_width} {
     global cap_row capacitor cellinfo bar_pitch gap
-    set keys {}
-    set total 0.0
+    set x 0.0
+    set placed {}
     foreach name $cap_row {
-        lassign $capacitor($name) w l
-        set key [make_cell cap_cmim [list w $w l $l wmax 75 lmax 75]]
-        lassign [lindex $cellinfo($key) 1] bx1 by1 bx2 by2
-        set total [expr {$total + $bx2 - $bx1 + 2 * $gap}]
-        lappend keys $key
-    }
-    set x [expr {($row_width - $total) / 2.0}]
-    set items {}
-    foreach name $cap_row key $keys {
         lassign $capacitor($name) w l nets
+        set key [make_cell cap_cmim [list w $w l $l wmax 75 lmax 75]]
         lassign $cellinfo($key) cell bbox labels
         lassign $bbox bx1 by1 bx2 by2
         foreach {label xy} $labels {set at($label) $xy}
         set tab [lindex $at(C2) 0]
         set xc [expr {ceil(($x - $bx1 + $tab) / $bar_pitch) * $bar_pitch - $tab}]
+        if {[llength $placed] == 0} {set left [expr {$xc + $bx1}]}
+        lappend placed [list $name $key $xc $tab [lindex $at(C2) 1] [lindex $at(C1) 1] $by2]
+        set x [expr {$xc + $bx2 + 2 * $gap}]
+    }
+
+    # The row is centred by whole bar pitches, which keeps every lead between two bars
+    set right [expr {$x - 2 * $gap}]
+    set shift [expr {round(($row_width - $right - $left) / 2.0 / $bar_pitch) * $bar_pitch}]
+    set items {}
+    foreach cap $placed {
+        lassign $cap name key xc tab tab_y top_y by2
+        lassign $capacitor($name) w l nets
+        set xc [expr {$xc + $shift}]
         set lead [expr {round($xc / $bar_pitch) * $bar_pitch - $xc}]
         set lead_y [expr {$by2 + 1.5}]
         set pins [list \
             [list [lindex $nets 0] $lead $lead_y top up] \
-            [list [lindex $nets 1] $tab [lindex $at(C2) 1] bottom up]]
-        lappend items [list $name $key $xc $pins [list top $lead [lindex $at(C1) 1] $lead_y]]
-        set x [expr {$xc + $bx2 + 2 * $gap}]
+            [list [lindex $nets 1] $tab $tab_y bottom up]]
+        lappend items [list $name $key $xc $pins [list top $lead $top_y $lead_y]]
     }
     return $items
 }

@@ -57,7 +57,7 @@ bias_gen drives the DAC gate line (about 0.2 nF) with an nMOS follower whose gat
 
 ## Layout
 
-gm_cell is drawn by `layout/gm_cell.tcl`, a Magic script that places the kit's device generators: the input pair and the replicas M21/M22 interdigitated with dummies, the resistors as interleaved 56 um rhigh bars under the capacitors, M3/M4, the TIA bias sources, the output copies, the splitter units and the fold mirror in common-centroid blocks with dummies, guard rings and plain wires. `make layout` writes the GDS (about 341 by 645 um), adds the rhigh layers that Magic leaves out (`layout/rhigh_layers.py`), extracts it and merges Magic's single fingers into multi-finger devices for simulation (`layout/merge_fingers.py`). `signoff/gm_cell.toml` judges the drawn cell alone: the kit's KLayout DRC has no violation and LVS matches 206 devices and 10 ports (`signoff run signoff/gm_cell.toml --only drawn`). Both configurations simulate gm_cell from that extraction, with `gmin=1e-15` (see the design notes).
+gm_cell is drawn by `layout/gm_cell.tcl`, a Magic script that places the kit's device generators: the input pair and the replicas M21/M22 interdigitated with dummies, the resistors as interleaved 56 um rhigh bars under the capacitors, M3/M4, the TIA bias sources, the output copies, the splitter units and the fold mirror in common-centroid blocks with dummies, guard rings and plain wires. `make layout` writes the GDS (about 344 by 722 um), adds the rhigh layers that Magic leaves out (`layout/rhigh_layers.py`), extracts it and merges Magic's single fingers into multi-finger devices for simulation (`layout/merge_fingers.py`). `signoff/gm_cell.toml` judges the drawn cell alone: the kit's KLayout DRC has no violation and LVS matches 222 devices and 10 ports (`signoff run signoff/gm_cell.toml --only drawn`). Both configurations simulate gm_cell from that extraction, with `gmin=1e-15` (see the design notes).
 
 ![gm_cell layout](doc/gm_cell_layout.png)
 
