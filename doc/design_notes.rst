@@ -353,6 +353,7 @@ Transconductor
 - **Output-path mismatch.** Estimated from the kit's figures (4.5 mV um pMOS, 7 mV um nMOS, gm/I from a sweep of the stacks), the path from M3 and M4 to the output has about 1.4 % sigma at code 164 with DIV4 high (M5 0.78 %, unit A of M7 0.5 %, M9 0.41 %, M10 0.52 %, M6 0.3 %, unit A of M8 0.38 %, M3 and M4 0.3 % each) and about 1.0 % at code 410 with DIV4 low, where the splitters do not count. Six mismatch samples of one cell at tt (seeds 1 to 6, the a side's gain over the b side's, M3 and M4 included, scratch transient operating points) gave 1.04 % rms at code 410 and 1.33 % rms at code 164 with DIV4 high, where the mean of -0.69 % holds the systematic part of the previous item. The 1 % budget is missed at the 4 Hz code. M5 is the largest term, and it cannot grow without more transit lag, so the next step is a copy at a larger ratio with a second splitter stage, or a lower density in M3.
 - **Noise of the output path.** One cell at code 1023, tt, input-referred from 1 to 100 Hz (scratch .noise at a transient operating point, output current into 2.1 V): 141 uV against 198 uV for the cell as landed. The output path's share fell from 146 uV (139 uV of it flicker in M9 and M10) to 46 uV (26 uV flicker), and the TIA mirror M2A, M2AD, M2B, M2BD now leads. The filter's noise bench did not run (next item).
 - **Corner frequency after the accurate VDS.** With VDS on R I_B, Gm at code 1023 fell by the 13 to 22 % that the VDS error had added, and f0 at code 1023 read 88.25 Hz at tt with k_out = 1/28, which put ss_70c_3v0 near 41 Hz against the 40 Hz row. M3 and M4 now have 50 fingers a segment instead of 56, so M5 copies 1/25 of M3 and M6 14/25 of M4, and every output, the tap and the DIV4 ratio scale together. f0 at code 1023 is then 98.85 Hz at tt, 47.09 Hz at ss_70c_3v0 and 180.1 Hz at ff_0c_3v6, and f0 at code 16 is 1.535, 0.653 and 2.603 Hz (``signoff sim signoff/anntune.toml ac --schematic``, before the third attempt on the TIA). The code 16 step response at tt first stopped as unsettled, because the filter's corner there (1.5 Hz) sits below the linear estimate that plans the wait now that Gm per code no longer rises at the bottom codes. A filter still moving at its step is now run once more with twice the wait.
+- **Revision B in the clean-clone sign-off run of commit 9558157 (open items).** Start-up at code 16 takes 15.86, 13.58, 25.55 and 11.41 ms at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, against 10.69 ms at tt before the third attempt on the TIA (schematic), because its 1000 um2 mirror bottoms sit on da and db, which I_B alone charges, and ITUNE carries about 2800 um2 of gate. The common-mode margin at code 1023 and ff_0c_3v6 is 44.63 degrees, since RD = R / 2 speeds the loop at the high codes. At ss_70c_3v0 the code 16 ramps of the dmr bench lag by 4.69 mV against 2 mV, so dmr and the VDS error have no figure there. The trim misses at ff_0c_3v6 (7.71 %) because the 40 Hz target lies below the top of DIV4 high and is written at code 982 with DIV4 high, far above the measured point at code 100, where the line fit no longer follows Gm against the written code (the step-response corner sits 7.76 % from the line). The next steps are smaller mirror bottoms with the matched area kept on the DC lines, a larger tail capacitor for the common-mode margin, and a trim that writes 40 Hz with DIV4 low wherever a DIV4-low count lies nearby.
 - **Whole-filter operating point (closed by a settled seed).** The noise bench seeded its .noise with a KLU operating point of the whole filter. With the revision B output section that point fell back to ngspice's transient operating point, with or without XCF, the splitters or the gate-line switches, and so did the supply bench's Newton point, whose transient then stopped at 0.59 ms on "timestep too small" at node iref. The noise bench and the .ac comparison of the ac bench now take every node from the last steps of a settled power-up (``settled_state`` in ``benches/lib/settled.py``) as nodesets of a Sparse operating point, which must land on that state within 0.1 mV on VOUT and 0.5 % on each VDS. At tt it converged in 15 s with VOUT at 2.09921 V, and .ac there gave 99.231 Hz against 98.852 Hz from the step response (0.382 %, ``signoff sim signoff/anntune.toml ac --corner tt --schematic``). The supply bench now reads the VDD current over the last time constant of a settled power-up at code 1023: 5.597 uA at tt (``signoff sim signoff/anntune.toml supply --corner tt --schematic``, 56-finger M3).
 
 Layout and extraction

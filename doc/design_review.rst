@@ -151,12 +151,12 @@ The plan was read by reviewers who had no part in it and who were given only the
      - VDS at the bottom codes was 80 % above R I_B, so the range still shrank with the code.
      - serious
      - The TIA's mirrors, M0, M3A and M3B are cascoded, so each pair of devices that must copy sees equal drain voltages, and level diodes keep the cascodes' avalanche current out of the mirror.
-     - ``vds_error`` and ``dmr`` rows of ``signoff/gm_cell.toml`` and ``dmr`` and ``dmr_spread`` of ``signoff/anntune.toml``, every corner. On the schematic at tt: 0.815 % worst VDS error, 427.9 mV and 21.0 % (``signoff sim signoff/gm_cell.toml dmr --corner tt --schematic``).
+     - ``vds_error`` and ``dmr`` rows of ``signoff/gm_cell.toml`` and ``dmr`` and ``dmr_spread`` of ``signoff/anntune.toml``, every corner. In the clean-clone run of commit 9558157 (extracted): 1.63, 1.22 and 1.81 % worst VDS error and 424.0, 408.2 and 387.3 mV at tt, ss_0c_3v0 and ff_0c_3v6; no figure at ss_70c_3v0, where the code 16 ramps lag by 4.69 mV, so the rows stay open.
    * - R23
      - The offset and noise budgets were not built, and at the 4 Hz code of one range they could not be.
      - serious
      - DIV4 moves the 4 Hz point to about code 166 at tt. The output path and the fold mirror were sized for matching and noise, with the matched area of the DIV4 path on splitter units whose gates sit on DC lines.
-     - ``offset_4hz``, ``offset_40hz`` and ``noise`` rows, open: the cascoded TIA raised its own offset share (design notes, revision B items).
+     - ``offset_4hz``, ``offset_40hz`` and ``noise`` rows. In the clean-clone run of commit 9558157: noise 126.3 uV and offset_40hz -39.1 to 39.7 mV at 3 sigma (met), offset_4hz -67.6 to 59.8 mV (open after three attempts on the TIA, design notes).
    * - R24
      - The trim row had no bench in CI, because the count under d_cosim takes about an hour a corner.
      - serious
@@ -171,17 +171,17 @@ The plan was read by reviewers who had no part in it and who were given only the
      - With DIV4 the trim as written needed four counts and up to 193 ms.
      - serious
      - Two counts across the ranges: code 1023 with DIV4 low, then the predicted 4 Hz code with DIV4 high, fitted on one scale of DIV4-low codes.
-     - ``trim`` row at every corner, and the ``div4_ratio`` row of ``signoff/gm_cell.toml`` (0.052 % at tt, 0.202 % at ff_0c_3v6, schematic).
+     - ``trim`` row at every corner (4.19, 4.53, 2.85 and 7.71 % in the clean-clone run of commit 9558157, open) and the ``div4_ratio`` row of ``signoff/gm_cell.toml`` (0.080 % at worst, extracted, met).
    * - R27
      - f0_bottom with DIV4 high would need 2 to 6 s of settling a corner.
      - serious
      - f0_top and f0_bottom are read with DIV4 low.
-     - ``f0_top`` and ``f0_bottom`` rows at every corner.
+     - ``f0_top`` and ``f0_bottom`` rows at every corner, met in the clean-clone run of commit 9558157 (47.5 Hz and 2.72 Hz at worst).
    * - R28
      - The offset budget left out R_X, which doubles the TIA's share.
      - serious
      - The per-device table counts R_X. The tie that carries no current near balance is the third attempt on the TIA (design notes).
-     - ``offset_4hz`` and ``offset_40hz`` rows, open.
+     - ``offset_4hz`` and ``offset_40hz`` rows and the start-up row at code 16, which the third attempt's larger mirror gates slowed to 15.9 to 25.6 ms (open).
    * - R29
      - The output path's phase lag had no budget and would cost about 4 % of corner.
      - serious

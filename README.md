@@ -63,38 +63,40 @@ gm_cell is drawn by `layout/gm_cell.tcl`, a Magic script that places the kit's d
 
 ## Status and results
 
-The whole filter is live with its logic, gm_cell is drawn and extracted, and every bench takes its state from a settled power-up or a transient operating point, so every locked row of the transistors has a figure at each of its corners. f0 reaches 40 Hz and 4 Hz at every corner, the count of the test mode agrees with the filter's corner within 3 % at every corner, and thd, supply and the VDS loop's margin are met. The differential range still shrinks towards code 16, because VDS there is well above R I_B, and the offset, noise, start-up, step and trim rows miss at some corners. Rows not met stand in `signoff/pending` with their figures and reasons, and the next revision of gm_cell is planned for them.
+gm_cell revision B is in place: the TIA holds VDS within 2 % of R I_B at the three corners that gave a figure, the output is divided in two stages with DIV4 dividing it by a further 4, and the cell is drawn again and extracted. The whole filter is live with its logic at every corner, f0 reaches 40 Hz and 4 Hz at every corner, the count agrees with the corner within 3 % at code 512, and noise, thd, supply, step_ring, offset_40hz and the DIV4 ratio are met. The trim misses at three corners, start-up misses at all four, the 4 Hz offset misses by 8 mV, the VDS loop misses 45 degrees at ff_0c_3v6 by 0.4 degree, and the range misses 400 mV at ff_0c_3v6. Rows not met stand in `signoff/pending` with their figures and reasons.
 
-Unless a row says otherwise, the figures come from one run of `.ci/run` in a clean clone of commit 8d9a3c1, with gm_cell simulated from its extracted layout and every other block from its schematic (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt; 47 minutes on 8 cores, SIGNOFF OPEN for both configurations, exit 0). E marks the rows whose bench runs gm_cell alone, from its extraction.
+Unless a row says otherwise, the figures come from one run of `.ci/run` in a clean clone of commit 9558157, with gm_cell simulated from its extracted layout and every other block from its schematic (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt; 62 minutes on 8 cores). That run ended SIGNOFF FAIL for anntune, because the trim row had no pending entry, and SIGNOFF OPEN for gm_cell; commit 013f96d adds the trim row to `signoff/pending`. E marks the rows whose bench runs gm_cell alone, from its extraction.
 
 | Row | Limit | tt | ss_0c_3v0 | ss_70c_3v0 | ff_0c_3v6 | Status |
 |---|---|---|---|---|---|---|
-| f0_top (code 1023) | 40 Hz min | 99.35 | 123.2 | 46.62 | 185.1 | met |
-| f0_bottom (code 16) | 4 Hz max | 2.029 | 2.224 | 1.037 | 3.636 | met |
-| function_tt (count at code 512 against the step response) | 3 % max | 2.302 |  |  |  | met |
-| function | 3 % max | 2.302 | 2.356 | 1.77 | 2.836 | met |
-| trim (4, 10 and 40 Hz) | 4 % max | 5.219 | 3.395 | 3.718 | 7.735 | not met |
-| supply (code 1023) | 8 uA max | 5.424 |  |  |  | met |
-| thd (code nearest 40 Hz) | 1 % max | 0.2403 |  |  |  | met |
-| noise (code 1023) | 300 uV max | 423.2 |  |  |  | not met |
-| startup (codes 16 and 1023) | 10 ms max | 12.01 | 11.5 | 17.16 | 8.881 | not met |
-| stability (gm_cell, E) | 45 deg min | 55.29 | 58.35 | 53.6 | 55.17 | met |
-| step_ring (gm_cell, E, project) | 5 mV max | 1.393 | 2.922 | 6.122 | 1.448 | not met |
-| dmr (gm_cell, E, both configurations) | 400 mV min | 271.1 | 313.8 | 273.1 | 251 | not met |
-| dmr_spread (gm_cell, E) | 25 % max | 40.71 | 30.54 | 45.64 | 36.78 | not met |
-| ac_methods (project) | 0.5 % max | 0.289 |  |  |  | met |
+| f0_top (code 1023) | 40 Hz min | 99.14 | 126.8 | 47.5 | 180.3 | met |
+| f0_bottom (code 16) | 4 Hz max | 1.555 | 1.855 | 0.668 | 2.717 | met |
+| function_tt (count at code 512 against the step response) | 3 % max | 2.25 |  |  |  | met |
+| function | 3 % max | 2.25 | 2.035 | 2.377 | 2.41 | met |
+| trim (4, 10 and 40 Hz) | 4 % max | 4.193 | 4.525 | 2.854 | 7.709 | not met |
+| supply (code 1023) | 8 uA max | 5.64 |  |  |  | met |
+| thd (code nearest 40 Hz) | 1 % max | 0.2364 |  |  |  | met |
+| noise (code 1023) | 300 uV max | 126.3 |  |  |  | met |
+| startup (codes 16 and 1023) | 10 ms max | 15.86 | 13.58 | 25.55 | 11.41 | not met |
+| stability (gm_cell, E) | 45 deg min | 50.07 | 46.28 | 53.39 | 44.63 | not met |
+| step_ring (gm_cell, E, project) | 5 mV max | 2.541 | 2.016 | 2.721 | 1.71 | met |
+| dmr (gm_cell, E, both configurations) | 400 mV min | 424.0 | 408.2 | no figure (code 16 ramps lag 4.69 mV) | 387.3 | not met |
+| dmr_spread (gm_cell, E) | 25 % max | 20.97 | 22.02 | no figure | 25.85 | not met |
+| vds_error (gm_cell, E, project) | 2 % max | 1.632 | 1.216 | no figure | 1.806 | not met |
+| div4_ratio (gm_cell, E, project) | 0.5 % max | 0.0385 | 0.0497 | 0.0393 | 0.0799 | met |
+| ac_methods (project) | 0.5 % max | 0.331 |  |  |  | met |
 | itune_settle (bias_gen, project) | 2 ms max | 0.573 | 0.8447 | 0.8664 | 0.5898 | met |
 | buffer_pm (out_buf, project) | 45 deg min | 85.68 | 85.66 | 85.91 | 85.48 | met |
 | comparator_delay (project) | 2 us max | 0.8899 | 0.8338 | 0.9517 | 0.8426 | met |
 | dac_monotonic (tune_dac, project) | 0 steps | 0 | 0 | 0 | 0 | met |
-| offset_40hz (30 samples) | 60 mV max, 3 sigma | sigma 68.3 mV, mean 28.1 mV over the 30 values printed (signoff counts 25, because five samples failed at the 4 Hz code) | | | | not met |
-| offset_4hz (30 samples) | 60 mV max, 3 sigma | sigma 246.5 mV, mean 113.1 mV over 25 samples (five still moving at the end of the record) | | | | not met |
-| cmr (gm_cell, E, stretch) | 1.4 V max | no figure (fallback points) | no figure (fallback points) | no figure (no 10 % crossing between 1.0 and 2.1 V) | 1.24 | stretch, gates nothing |
+| offset_40hz (30 samples) | 60 mV max, 3 sigma | -39.1 to 39.7 mV | | | | met |
+| offset_4hz (30 samples) | 60 mV max, 3 sigma | -67.6 to 59.8 mV | | | | not met |
+| cmr (gm_cell, E, stretch) | 1.4 V max | no figure (10 minute time-out) | no figure | no figure | no figure | stretch, gates nothing |
 | model, logic and flow rows | | | | | | not built yet |
 
 The gm_cell configuration (`signoff/gm_cell.toml`) passed DRC, LVS and extraction in the same run and gave the dmr row on the drawn cell alone, and its planted layout fault was caught by DRC; the anntune configuration caught its planted comparator fault. The block rows are also met at three more crossings of supply, temperature and passive corners, on the schematic (`doc/crossings.rst`).
 
-Other figures at tt:
+Other figures at tt, from earlier runs of revision A unless they say otherwise:
 - `make function` printed COUNT = 655, 48.60 Hz from the count and 49.74 Hz from the step response (2.30 %) in 5.3 minutes (`signoff sim`, with other simulations sharing the machine).
 - The ac bench's step response at code 1023 gives 99.351 Hz where .ac at Newton's operating point gives 99.64 Hz (row `ac_methods`).
 - Power-up of the whole filter to 20 ms at code 1023 (`make powerup`, before the settled-state benches): every VDS within 5 % of its solved value 0.63 ms after VDD at 90 %, every ITUNE within 2 % at 0.63 ms, READY at 0.56 ms, X and Y moved by 0.2 mV at the release.
