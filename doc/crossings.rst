@@ -194,6 +194,11 @@ The spread is of the same kind as at tt (sigma 96 and 459 mV at the 40 Hz and 4 
 
 To see the low code at this corner, a scratch copy of the offset bench with code 18 in place of 44 was run the same way (30 samples, 20 min). It is not in the repository, and its figures only point the way. Ten samples gave a value (-144 to 1441 mV). Ten were still moving by 2 to 22 mV over their window, most of them hundreds of millivolts from VIN. In five, one cell's tail carried 4 to 8 pA, so the filter was dead at code 18, and five stopped on "timestep too small" between 42 and 45 ms, within 3 ms of the code write. The dead tails match the missing operating point of one cell below code 32 at ff_0c_3v6 (Design notes, section Transconductor), now seen in a transient under mismatch as well. At this corner's own 4 Hz code the filter does not yet work in every sample, before offset is even counted.
 
+Offset at ff_70c_3v0
+--------------------
+
+At the 4 Hz code with DIV4 high, the offset of the whole filter fails the limit at ff_70c_3v0 with nominal devices, before any mismatch is added. On fast silicon at 70 C it is worse at 3.6 V than at 3.0 V. No bench of the project runs this case, because the offset bench runs tt alone and the crossings run only the block benches. The device that causes it has not been isolated.
+
 Input swing at the slow, cold corner
 ------------------------------------
 

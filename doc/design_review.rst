@@ -187,3 +187,8 @@ The plan was read by reviewers who had no part in it and who were given only the
      - serious
      - Fold and splitter devices sized for lag and matching together, the splitter units short. The trim bench prints the step-response corner against the count line's f0 at each trimmed code.
      - ``trim`` and ``function`` rows; ``corner_line_error_*`` figures of the trim bench.
+   * - R30
+     - At the 4 Hz code with DIV4 high the offset fails with nominal devices on fast silicon at 70 C, at 3.0 V and worse at 3.6 V.
+     - serious
+     - Open, cause not isolated.
+     - No bench runs it (``signoff/pending``).

@@ -63,7 +63,7 @@ gm_cell is drawn by `layout/gm_cell.tcl`, a Magic script that places the kit's d
 
 ## Status and results
 
-gm_cell revision B is in place: the TIA holds VDS within 2 % of R I_B at the three corners that gave a figure, the output is divided in two stages with DIV4 dividing it by a further 4, and the cell is drawn again and extracted. The whole filter is live with its logic at every corner, f0 reaches 40 Hz and 4 Hz at every corner, the count agrees with the corner within 3 % at code 512, and noise, thd, supply, step_ring, offset_40hz and the DIV4 ratio are met. The trim misses at three corners, start-up misses at all four, the 4 Hz offset misses by 8 mV, the VDS loop misses 45 degrees at ff_0c_3v6 by 0.4 degree, and the range misses 400 mV at ff_0c_3v6. Rows not met stand in `signoff/pending` with their figures and reasons.
+gm_cell revision B is in place: the TIA holds VDS within 2 % of R I_B at the three corners that gave a figure, the output is divided in two stages with DIV4 dividing it by a further 4, and the cell is drawn again and extracted. The whole filter is live with its logic at every corner, f0 reaches 40 Hz and 4 Hz at every corner, the count agrees with the corner within 3 % at code 512, and noise, thd, supply, step_ring, offset_40hz and the DIV4 ratio are met. The trim misses at three corners, start-up misses at all four, the 4 Hz offset misses by 8 mV at tt under mismatch, the VDS loop misses 45 degrees at ff_0c_3v6 by 0.4 degree, and the range misses 400 mV at ff_0c_3v6. The 4 Hz offset also fails with nominal devices on fast silicon at 70 C, at 3.0 V and, worse, at 3.6 V, a case that no bench of the project runs. Rows not met stand in `signoff/pending` with their figures and reasons.
 
 Unless a row says otherwise, the figures come from one run of `.ci/run` in a clean clone of commit 9558157, with gm_cell simulated from its extracted layout and every other block from its schematic (every bench at tt, ss_0c_3v0, ss_70c_3v0 and ff_0c_3v6, offset with 30 mismatch samples at tt; 62 minutes on 8 cores). That run ended SIGNOFF FAIL for anntune, because the trim row had no pending entry, and SIGNOFF OPEN for gm_cell; commit 013f96d adds the trim row to `signoff/pending`. E marks the rows whose bench runs gm_cell alone, from its extraction.
 
@@ -90,7 +90,7 @@ Unless a row says otherwise, the figures come from one run of `.ci/run` in a cle
 | comparator_delay (project) | 2 us max | 0.8899 | 0.8338 | 0.9517 | 0.8426 | met |
 | dac_monotonic (tune_dac, project) | 0 steps | 0 | 0 | 0 | 0 | met |
 | offset_40hz (30 samples) | 60 mV max, 3 sigma | -39.1 to 39.7 mV | | | | met |
-| offset_4hz (30 samples) | 60 mV max, 3 sigma | -67.6 to 59.8 mV | | | | not met |
+| offset_4hz (30 samples) | 60 mV max, 3 sigma | -67.6 to 59.8 mV | | | | not met; also fails with nominal devices on fast silicon at 70 C, at 3.0 V and, worse, at 3.6 V (no bench) |
 | cmr (gm_cell, E, stretch) | 1.4 V max | no figure (10 minute time-out) | no figure | no figure | no figure | stretch, gates nothing |
 | model, logic and flow rows | | | | | | not built yet |
 
